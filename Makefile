@@ -1,0 +1,47 @@
+IVERILOG := iverilog -g2012
+VVP      := vvp
+BUILD    := build
+
+.PHONY: all ctrl synth test-ctrl check signoff test convert clean
+
+all: ctrl synth
+
+# CONTROLLER
+ctrl: $(BUILD)/sar_ctrl
+
+$(BUILD)/sar_ctrl: rtl/sar_ctrl.sv sim/sar_ctrl_cosim.sv | $(BUILD)
+	$(IVERILOG) -s sar_ctrl_cosim -o $@ $^
+
+$(BUILD)/sar_ctrl_tb: rtl/sar_ctrl.sv tests/sar_ctrl_tb.sv | $(BUILD)
+	$(IVERILOG) -s sar_ctrl_tb -o $@ $^
+
+# Generic synthesis as a build check: the controller must map with no latch.
+synth: $(BUILD)/sar_ctrl_synth.v
+
+$(BUILD)/sar_ctrl_synth.v: rtl/sar_ctrl.sv | $(BUILD)
+	TMPDIR=/tmp yosys -q -p 'read_slang $<; synth -top sar_ctrl; select -assert-none t:$$_DLATCH* t:$$dlatch*; write_verilog -noattr $@'
+
+test-ctrl: $(BUILD)/sar_ctrl_tb
+	$(VVP) -n $<
+
+# SHORT TESTS AND SIGN-OFF
+JOBS ?= 8
+
+check: all $(BUILD)/sar_ctrl_tb
+	tclsh tests/run_all.tcl
+
+signoff: ctrl
+	signoff run signoff/invar_split.toml -j $(JOBS)
+
+test: check signoff
+
+# ONE CONVERSION AT TYPICAL
+convert: ctrl
+	signoff sim signoff/invar_split.toml channel --corner tt --out $(BUILD)/convert
+	@grep '^code_' $(BUILD)/convert/spec/channel/tt/post.log
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

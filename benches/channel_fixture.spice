@@ -1,0 +1,28 @@
+* SUPPLIES AND REFERENCE
+* vref comes through the pad and bond wire; vddd is only the controller's
+* output level, which its bridges set, so the supply feeds vdda alone.
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdda 0.5
+vreference vref_source 0 {vref}
+rreference vref_source vref_pad 10
+lbond vref_pad vref 1n
+
+* CLOCK
+* Rising edges cross vdd/2 at 2.5 ns + k 5 ns, falling edges at 5 ns + k 5 ns.
+vclock clk_source 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
+rclock clk_source clk 50
+
+* RESET
+* Released between the first rising and falling edges, so the next rising
+* edge arms the switch (R0) and the first F0 is at 10 ns.
+vreset rst_source 0 pwl(0 0 4n 0 4.05n {vdd})
+rreset rst_source rst_n 1k
+
+* CONTROLLER
+xctrl clk rst_n dec test tcode5 tcode4 tcode3 tcode2 tcode1 tcode0
++ samp arm sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ dout5 dout4 dout3 dout2 dout1 dout0 dvalid cmp_q sar_ctrl
+
+* CHANNEL
+xchan vin vref clk samp arm sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ trim3 trim2 trim1 trim0 dec vdda 0 channel

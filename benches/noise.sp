@@ -1,0 +1,60 @@
+preamplifier input-referred noise
+
+* An estimate from .noise. The output noise between outp and outm is integrated from
+* 100 kHz to 100 GHz, far past the preamplifier pole, and divided by the gain from
+* the top plate to the outputs at 10 MHz.
+
+.include $ROOT/circuits/comparator.spice
+.options sparse
+
+* SUPPLIES AND REFERENCE
+vsupply supply 0 {vdd}
+rsupply supply vdda 0.5
+vrefsrc ref_src 0 {vref}
+rrefsrc ref_src ref_pad 10
+lref ref_pad vref 1n
+
+* LATCH IN PRECHARGE
+* clk low, so the latch inputs load the preamplifier as they do between strobes
+vclock clk 0 0
+vsen sen 0 {vdd}
+
+* TRIM AT 1000
+vtrim_high trim_high 0 {vdd}
+rtrim3 trim_high trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* ARRAY AND TOP-PLATE BIAS
+* The MSB subarray carries the test signal. A 10 Mohm kit resistor holds the top plate
+* at vref, and with the array its noise stays below 10 kHz, out of the band.
+vplate plate 0 dc {vref} ac 1
+xarray top bm4 bm3 bm2 bm1 bm0 bmt bn4 bn3 bn2 bn1 bn0 0 split_array
+rm4 plate bm4 100
+rm3 plate bm3 200
+rm2 plate bm2 400
+rm1 plate bm1 800
+rm0 plate bm0 1.6k
+rmt plate bmt 1.6k
+rn4 0 bn4 100
+rn3 0 bn3 200
+rn2 0 bn2 400
+rn1 0 bn1 800
+rn0 0 bn0 1.6k
+vtop_bias top_bias 0 {vref}
+xrtop top_bias top 0 sky130_fd_pr__res_high_po w=0.35 l=10770
+
+xcomp top vref clk sen trim3 trim2 trim1 trim0 dec vdda 0 comparator
+
+.control
+ac dec 10 1e7 1e7
+let gain_lf = mag(v(xcomp.outp)-v(xcomp.outm))/mag(v(top))
+noise v(xcomp.outp,xcomp.outm) vplate dec 20 1e5 1e11
+setplot noise2
+let gain = ac1.gain_lf
+let noise_mv = onoise_total/gain*1e3
+print noise_mv
+.endc
+
+.end

@@ -1,0 +1,148 @@
+Sampling switch: tracking, pedestal and off-state leakage against input
+
+.include $ROOT/circuits/dac_core.spice
+
+* Controller delay after a clock edge, chosen by the corner's supply
+.param tdel = '(vdd < 1.7) ? 1.0n : ((vdd < 1.9) ? 0.45n : 0.3n)'
+.param tedge = 0.15n
+
+* CLOCK
+* Rising edges at 2.525 + 5k ns, falling edges at 5.025 + 5k ns. F0 is at 60.025 ns.
+vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+rclk clk_src clk 50
+
+* CONTROLLER OUTPUTS
+* Tracking is held for twelve periods before F0 so that the slowest time constant can be
+* read from one input step. Around F0 the edges and delays are those of the controller.
+* 500 ohm stands for the register output.
+vsamp samp_src 0 pwl(0 {vdd} {60.025n+tdel} {vdd} {60.025n+tdel+tedge} 0)
+rsamp samp_src samp 500
+varm arm_src 0 pwl(0 0 {57.525n+tdel} 0 {57.525n+tdel+tedge} {vdd} {62.525n+tdel} {vdd} {62.525n+tdel+tedge} 0)
+rarm arm_src arm 500
+vlow low 0 0
+rcm4 low cm4 500
+rcm3 low cm3 500
+rcm2 low cm2 500
+rcm1 low cm1 500
+rcm0 low cm0 500
+rcmt low cmt 500
+rcn4 low cn4 500
+rcn3 low cn3 500
+rcn2 low cn2 500
+rcn1 low cn1 500
+rcn0 low cn0 500
+
+* DAC CORES AT THREE INPUTS
+* Every bottom plate stays on vss through its driver. The input steps by 50 mV onto its
+* final value at 2 ns, from above for 0 V and from below otherwise.
+vin000 in000_src 0 pwl(0 0.05 2n 0.05 3n 0)
+rin000 in000_src in000 50
+vref000 ref000_src 0 {vref}
+rref000 ref000_src ref000_pad 10
+lref000 ref000_pad ref000 1n
+xdac000 in000 top000 clk samp arm held000 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ ref000 vdda 0 dac_core
+xpre000 top000 ref000 outp000 outm000 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
+
+vin045 in045_src 0 pwl(0 0.4 2n 0.4 3n 0.45)
+rin045 in045_src in045 50
+vref045 ref045_src 0 {vref}
+rref045 ref045_src ref045_pad 10
+lref045 ref045_pad ref045 1n
+xdac045 in045 top045 clk samp arm held045 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ ref045 vdda 0 dac_core
+xpre045 top045 ref045 outp045 outm045 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
+
+vin090 in090_src 0 pwl(0 0.85 2n 0.85 3n 0.9)
+rin090 in090_src in090 50
+vref090 ref090_src 0 {vref}
+rref090 ref090_src ref090_pad 10
+lref090 ref090_pad ref090 1n
+xdac090 in090 top090 clk samp arm held090 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ ref090 vdda 0 dac_core
+xpre090 top090 ref090 outp090 outm090 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
+
+* PREAMPLIFIER TRIM AT 1000
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+
+* OPEN SWITCHES FOR LEAKAGE
+* Separate switches held open by the controller levels, each top plate forced to one end
+* of its range (0.45 or 1.35 V) with the input at 0, 0.45 or 0.9 V. Their own supply keeps
+* the displacement current of the running copies out of the reading.
+vdda_lk vdda_lk_src 0 {vdd}
+rdda_lk vdda_lk_src vdda_lk 0.5
+vlk_in000 lk_in000 0 0
+vlk_in045 lk_in045 0 0.45
+vlk_in090 lk_in090 0 0.9
+vlk000_lo lk000_lo 0 0.45
+vlk000_hi lk000_hi 0 1.35
+vlk045_lo lk045_lo 0 0.45
+vlk045_hi lk045_hi 0 1.35
+vlk090_lo lk090_lo 0 0.45
+vlk090_hi lk090_hi 0 1.35
+xlk000_lo lk_in000 lk000_lo low low low lkheld000_lo vdda_lk 0 sample_switch
+xlk000_hi lk_in000 lk000_hi low low low lkheld000_hi vdda_lk 0 sample_switch
+xlk045_lo lk_in045 lk045_lo low low low lkheld045_lo vdda_lk 0 sample_switch
+xlk045_hi lk_in045 lk045_hi low low low lkheld045_hi vdda_lk 0 sample_switch
+xlk090_lo lk_in090 lk090_lo low low low lkheld090_lo vdda_lk 0 sample_switch
+xlk090_hi lk_in090 lk090_hi low low low lkheld090_hi vdda_lk 0 sample_switch
+
+.tran 5p 64n 0 20p
+.save v(top000) v(top045) v(top090) v(clk) v(held045) v(xdac045.xswitch.gate_n) v(xdac045.xswitch.gate_p)
++ i(vlk000_lo) i(vlk000_hi) i(vlk045_lo) i(vlk045_hi) i(vlk090_lo) i(vlk090_hi)
+
+* TRACKING TIME CONSTANT
+* After the 50 mV input step the error decays as exp(-t/tau), so tau is the time between
+* the crossings at 20% and 5% of the step divided by ln 4. Both crossings lie after the
+* 1 ns input edge at every corner.
+.meas tran t20_in000 when v(top000)=0.01 cross=1 td=2n
+.meas tran t05_in000 when v(top000)=0.0025 cross=1 td=2n
+.meas tran tau_ns_in000 param='(t05_in000 - t20_in000) / log(4) * 1e9'
+.meas tran t20_in045 when v(top045)=0.44 cross=1 td=2n
+.meas tran t05_in045 when v(top045)=0.4475 cross=1 td=2n
+.meas tran tau_ns_in045 param='(t05_in045 - t20_in045) / log(4) * 1e9'
+.meas tran t20_in090 when v(top090)=0.89 cross=1 td=2n
+.meas tran t05_in090 when v(top090)=0.8975 cross=1 td=2n
+.meas tran tau_ns_in090 param='(t05_in090 - t20_in090) / log(4) * 1e9'
+.meas tran tau_ns param='max(max(tau_ns_in000, tau_ns_in045), tau_ns_in090)'
+
+* PEDESTAL
+* Top plate 2 ns after F0 against its value 0.1 ns before, signed
+.meas tran before_in000 find v(top000) at=59.925n
+.meas tran after_in000 find v(top000) at=62.025n
+.meas tran pedestal_mv_in000 param='(after_in000 - before_in000) * 1e3'
+.meas tran before_in045 find v(top045) at=59.925n
+.meas tran after_in045 find v(top045) at=62.025n
+.meas tran pedestal_mv_in045 param='(after_in045 - before_in045) * 1e3'
+.meas tran before_in090 find v(top090) at=59.925n
+.meas tran after_in090 find v(top090) at=62.025n
+.meas tran pedestal_mv_in090 param='(after_in090 - before_in090) * 1e3'
+* Signed value of the largest magnitude
+.meas tran pedestal_mv param='(abs(pedestal_mv_in000) >= max(abs(pedestal_mv_in045), abs(pedestal_mv_in090))) ? pedestal_mv_in000 : ((abs(pedestal_mv_in045) >= abs(pedestal_mv_in090)) ? pedestal_mv_in045 : pedestal_mv_in090)'
+
+* OPENING AND HELD
+* Measured on the 0.45 V copy from F0, the later gate crossing of vdd/2 taken as the opening
+.meas tran t_f0 when v(clk)='vdd/2' fall=1 td=59n
+.meas tran t_gn when v(xdac045.xswitch.gate_n)='vdd/2' fall=1 td=59n
+.meas tran t_gp when v(xdac045.xswitch.gate_p)='vdd/2' rise=1 td=59n
+.meas tran t_held when v(held045)='vdd/2' rise=1 td=59n
+.meas tran open_ns param='(max(t_gn, t_gp) - t_f0) * 1e9'
+.meas tran held_ns param='(t_held - t_f0) * 1e9'
+
+* LEAKAGE
+.meas tran i000_lo avg i(vlk000_lo) from=40n to=50n
+.meas tran i000_hi avg i(vlk000_hi) from=40n to=50n
+.meas tran i045_lo avg i(vlk045_lo) from=40n to=50n
+.meas tran i045_hi avg i(vlk045_hi) from=40n to=50n
+.meas tran i090_lo avg i(vlk090_lo) from=40n to=50n
+.meas tran i090_hi avg i(vlk090_hi) from=40n to=50n
+.meas tran leak_na_in000 param='max(abs(i000_lo), abs(i000_hi)) * 1e9'
+.meas tran leak_na_in045 param='max(abs(i045_lo), abs(i045_hi)) * 1e9'
+.meas tran leak_na_in090 param='max(abs(i090_lo), abs(i090_hi)) * 1e9'
+.meas tran leak_na param='max(max(leak_na_in000, leak_na_in045), leak_na_in090)'
+
+.end

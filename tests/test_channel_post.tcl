@@ -1,0 +1,126 @@
+# Short tests of the channel bench's waveform figures
+
+source [file join [file dirname [info script]] harness.tcl]
+source [file join [file dirname [info script]] .. benches channel_post.tcl]
+
+# SYNTHETIC CHANNEL
+# Each bit cycle the top plate settles exponentially to its new value one
+# nanosecond after F, and the preamplifier output follows it with a lag.
+set tau 0.15e-9
+set lag 0.2e-9
+set gainTrue 4.0
+
+proc topAt {t} {
+    set p $channel::period
+    set n [expr {int(floor(($t - $channel::firstF0) / (7 * $p)))}]
+    if {$n < 0} {
+        return 0.9
+    }
+    set k [expr {int(floor(($t - [channel::frameStart $n]) / $p))}]
+    set into [expr {$t - [channel::frameStart $n] - $k * $p - 1e-9}]
+    set start [expr {0.9 + 0.1 * (($k % 2) ? 1 : -1)}]
+    set end [expr {0.9 + 0.1 * (($k % 2) ? -1 : 1)}]
+    if {$into < 0} {
+        return $start
+    }
+    return [expr {$end + ($start - $end) * exp(-$into / $::tau)}]
+}
+
+proc makeTable {strobeDelay {codes ""} {dvalidOk 1}} {
+    if {$codes eq ""} {
+        set codes $channel::codes
+    }
+    set p $channel::period
+    set stop [expr {[channel::frameStart 13] + 3e-9}]
+    set table [dict create]
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 10e-12}]} {
+        dict lappend table time $t
+        dict lappend table top [topAt $t]
+        dict lappend table pre [expr {$::gainTrue * ([topAt [expr {max(0, $t - $::lag)}]] - 0.9)}]
+        set phase [expr {fmod($t - $strobeDelay, $p)}]
+        dict lappend table strobe [expr {($phase >= 2.5e-9 && $phase < 5e-9) ? 1.8 : 0.0}]
+        set n [expr {int(floor(($t - $channel::firstF0 - 6 * $p) / (7 * $p)))}]
+        set code [expr {$n >= 1 && $n <= [llength $codes] ? [lindex $codes [expr {$n - 1}]] : 0}]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            dict lappend table d$bit [expr {(($code >> $bit) & 1) ? 1.8 : 0.0}]
+        }
+        set sinceF6 [expr {$t - $channel::firstF0 - 6 * $p - 7 * $p * $n}]
+        dict lappend table dvalid [expr {$dvalidOk && $sinceF6 > 0.3e-9 && $sinceF6 < 5.3e-9 ? 1.8 : 0.0}]
+        dict lappend table i_vdda [expr {0.3e-3 * (1 + sin(2 * 3.141592653589793 * $t / (7 * $p)))}]
+        dict lappend table i_vref 0.05e-3
+        dict lappend table gain_p [expr {0.9 + 4e-3}]
+        dict lappend table gain_m [expr {0.9 - 4e-3}]
+    }
+    return $table
+}
+
+# WAVEFORM PRIMITIVES
+set times {}
+set settle {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 1e-12}]
+    lappend times $t
+    lappend settle [expr {1 - exp(-$t / 0.2e-9)}]
+}
+harness::equal "exponential leaves a 1 % band at 4.6 tau" {
+    expr {[wave::lastExit $times $settle 1.0 0.01 0 2e-9] * 1e9}
+} 0.921 0.002
+harness::equal "falling exponential leaves its band at the same time" {
+    set falling {}
+    foreach v $settle { lappend falling [expr {1 - $v}] }
+    expr {[wave::lastExit $times $falling 0.0 0.01 0 2e-9] * 1e9}
+} 0.921 0.002
+harness::equal "signal outside its band at the end exits at the end" {
+    expr {[wave::lastExit $times $settle 1.0 0.001 0 1e-9] * 1e9}
+} 1.0 1e-9
+harness::equal "rising crossing of a ramp" {
+    expr {[wave::cross {0 1e-9 2e-9} {0 1 2} 1.5 rise 0 2e-9] * 1e9}
+} 1.5 1e-9
+harness::fails "no falling crossing on a ramp" {
+    wave::cross {0 1e-9 2e-9} {0 1 2} 1.5 fall 0 2e-9
+} "*no fall crossing*"
+harness::equal "average of a triangle" {
+    wave::average {0 1 2} {0 2 0} 0 2
+} 1.0 1e-12
+harness::fails "mid-level bit fails" {
+    wave::bit {0 1} {0.9 0.9} 0.5 1.8 d3
+} "*d3*mid-level*"
+
+# CHANNEL FIGURES ON A KNOWN WAVEFORM
+set table [makeTable 0.3e-9]
+set figures [channel::figures $table 1.8 0.9]
+harness::equal "codes read back exactly" {dict get $figures code_error_lsb} 0
+harness::equal "last code read" {dict get $figures code_12} 34
+harness::equal "power from vdda and vref" {dict get $figures power_mw} 0.585 0.002
+harness::equal "replica gain" {dict get $figures preamp_gain} 4.0 1e-6
+# settled at F + 1 ns + tau ln(200 mV / 3.5 mV), strobe at F + 2.8 ns,
+# preamplifier 0.2 ns later than the top plate
+harness::equal "strobe margin at the preamplifier" {dict get $figures strobe_margin_ns} 0.993 0.015
+harness::equal "strobe margin found at the preamplifier" {dict get $figures strobe_worst_at_preamp} 1
+
+set early [channel::figures [makeTable -1.3e-9] 1.8 0.9]
+harness::equal "early strobe gives a negative margin" {dict get $early strobe_margin_ns} -0.607 0.015
+
+set wrong $channel::codes
+lset wrong 3 58
+harness::equal "code two high" {channel::codeError [channel::codes [makeTable 0.3e-9 $wrong] 1.8]} 2
+lset wrong 3 56
+lset wrong 0 0
+harness::equal "code two low" {channel::codeError [channel::codes [makeTable 0.3e-9 $wrong] 1.8]} 2
+harness::fails "dvalid low fails" {channel::codes [makeTable 0.3e-9 "" 0] 1.8} "*dvalid is low*"
+
+# TABLE FILES
+harness::equal "table file loads" {
+    llength [wave::column [wave::load [file join [file dirname [info script]] cases channel_table_good.dat]] top]
+} 3
+harness::fails "garbled table fails" {
+    wave::load [file join [file dirname [info script]] cases channel_table_garbled.dat]
+} "*line 3*"
+harness::fails "short row fails" {
+    wave::load [file join [file dirname [info script]] cases channel_table_short.dat]
+} "*line 4 has 2 values*"
+harness::fails "missing vector fails" {
+    wave::column [wave::load [file join [file dirname [info script]] cases channel_table_good.dat]] strobe
+} "*strobe is missing*"
+
+harness::finish
