@@ -63,9 +63,7 @@ harness::fails "sweep with a missing frame fails" {
 proc fakeComparator {offset step {polarity 1}} {
     set ::fake [list $offset $step $polarity]
 }
-proc trim::simulate {frames} {
-    variable runs
-    incr runs
+proc idealComparator {frames} {
     lassign $::fake offset step polarity
     set bits {}
     foreach frame $frames {
@@ -74,6 +72,9 @@ proc trim::simulate {frames} {
         lappend bits [expr {$polarity > 0 ? $vin > $threshold : $vin < $threshold}]
     }
     return $bits
+}
+proc trim::simulate {frames} {
+    return [idealComparator $frames]
 }
 proc runSearch {} {
     array unset trim::cache
@@ -94,8 +95,6 @@ harness::equal "negative offset picks code 13" {dict get [runSearch] trim_code} 
 
 # a trim whose carry from 0111 to 1000 is short: code 7 beats codes 8 and 9
 proc trim::simulate {frames} {
-    variable runs
-    incr runs
     set bits {}
     foreach frame $frames {
         lassign $frame vin code
@@ -109,24 +108,14 @@ harness::equal "short carry: code beyond the flip is kept" {dict get [runSearch]
 harness::equal "short carry: offset of that code" {dict get [runSearch] offset_after_signed_mv} 0.5 0.06
 
 proc trim::simulate {frames} {
-    variable runs
-    incr runs
-    lassign $::fake offset step polarity
-    set bits {}
-    foreach frame $frames {
-        lassign $frame vin code
-        set threshold [expr {0.45 + $offset + $step * ($code - 8)}]
-        lappend bits [expr {$polarity > 0 ? $vin > $threshold : $vin < $threshold}]
-    }
-    return $bits
+    return [idealComparator $frames]
 }
 
 # a sweep frame at the ideal input decides against the lone runs, as the
 # latch's history can make it do within a fraction of a millivolt
 fakeComparator 0.0 -3e-3
-rename trim::simulate idealSimulate
 proc trim::simulate {frames} {
-    set bits [idealSimulate $frames]
+    set bits [idealComparator $frames]
     if {[llength $frames] > 1} {
         lset bits 8 [expr {![lindex $bits 8]}]
     }
@@ -138,7 +127,7 @@ harness::equal "history in the sweep leaves the repeated draw alone" {dict get [
 # same input and code decides the other way
 array set ::seen {}
 proc trim::simulate {frames} {
-    set bits [idealSimulate $frames]
+    set bits [idealComparator $frames]
     if {[llength $frames] == 1} {
         if {[info exists ::seen($frames)]} {
             lset bits 0 [expr {![lindex $bits 0]}]
@@ -148,8 +137,9 @@ proc trim::simulate {frames} {
     return $bits
 }
 harness::fails "a draw that changes between runs fails" {runSearch} "*second run*decided differently*"
-rename trim::simulate {}
-rename idealSimulate trim::simulate
+proc trim::simulate {frames} {
+    return [idealComparator $frames]
+}
 
 fakeComparator 60e-3 -3e-3
 harness::fails "offset beyond the trim range fails" {runSearch} "*no flip*"

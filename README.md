@@ -21,26 +21,26 @@ The MSB capacitor of a binary array is split into an identical copy of the rest 
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet, so nothing is extracted. The model and the logic flow are not built yet. Each figure names the run that made it. The run is `signoff run signoff/invar_split.toml -j 8` on this commit, whose table is left in build/signoff/invar_split/spec/table.md.
+All figures below come from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet, so nothing is extracted. The model and the logic flow are not built yet. Each figure names the run that made it. The run is `make test` (`signoff run signoff/invar_split.toml -j 8`) on a clean clone of this commit, on 8 cores, which leaves its table in build/signoff/invar_split/spec/table.md.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| conversion_tt: worst code error, twelve conversions | 1 LSB | 0 | | | transistors, controller acting |
+| conversion_tt: worst code error over twelve conversions | 1 LSB | 0 | | | transistors, controller acting |
 | conversion: the same at every corner | 1 LSB | 0 | 8 (unmet) | 0 | transistors, controller acting |
 | power: vdda and vref while converting | 1.1 mW | 0.634 | (0.445) | (0.889) | transistors |
-| offset_trimmed: worst of 10 mismatch samples | 3 mV | TRIM_TT | TRIM_SS | TRIM_FF | schematic, trim search in test mode |
-| offset_untrimmed (stretch) | none | UNTRIM_TT | UNTRIM_SS | UNTRIM_FF | schematic |
-| decision: 2 mV after an opposite full-scale decision | 2.3 ns | | 0.514 | | schematic |
-| preamp_noise: input-referred estimate from .noise | 1.5 mV rms | NOISE_TT | NOISE_SS | 0.472 | schematic |
-| msb_settle: MSB-subarray step to 3.5 mV | 1.5 ns | | 1.18 | | schematic, layout not drawn yet |
+| offset_trimmed: worst of 10 mismatch samples | 3 mV | 2.09 | 1.59 | 2.53 | schematic, trim search in test mode |
+| offset_untrimmed (stretch): worst of the same samples | none | 13.1 | 12.9 | 12.8 | schematic |
+| decision: 2 mV after a full-scale decision of the opposite sign | 2.3 ns | | 0.514 | | schematic |
+| preamp_noise: input-referred estimate from .noise | 1.5 mV rms | 0.364 | 0.253 | 0.472 | schematic |
+| msb_settle: MSB-subarray step to 3.5 mV | 1.5 ns | | 1.18 | | schematic (layout not drawn yet) |
 | strobe_margin (project row) | at least 0 ns | 0.66 | -0.80 (unmet) | 1.05 | transistors |
-| switch_tracking (project row): tau, worst input | 0.8 ns | (1.05) | 10.4 (unmet) | (0.52) | schematic |
-| switch_pedestal (project row) | 5 mV | -0.35 | PED_SS | PED_FF | schematic |
-| switch_leakage (project row), 1.35 V across | 200 nA | LEAK_TT | LEAK_SS | LEAK_FF | schematic |
-| model rows (agreement, DNL, SNDR, energy, INL) | | | | | model not built yet |
-| logic and flow rows | | | | | not built yet |
+| switch_tracking (project row): tau, worst input | 0.8 ns | (1.05) | 10.5 (unmet) | (0.52) | schematic |
+| switch_pedestal (project row): largest magnitude | 5 mV | -0.35 | -0.24 | -0.49 | schematic |
+| switch_leakage (project row), up to 1.35 V across | 200 nA | 0.035 | 0.003 | 3.8 | schematic |
+| model rows (agreement, DNL, SNDR, reference energy, INL) | | | | | model not built yet |
+| logic bench, reset test and flow rows | | | | | not built yet |
 
-Figures in parentheses are printed at a corner where the row does not apply.
+Figures in parentheses are printed at a corner where the row does not apply. The planted fault (two MSB-subarray plates swapped at the drivers) is caught by conversion_tt in the same run.
 
 Rows not met yet, and the parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
 
@@ -78,7 +78,7 @@ make test
 
 The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While rows stay open it ends SIGNOFF OPEN.
 
-CI_TIME_LINE
+The whole of `make test` took 1532 s (26 minutes) of wall time on 8 cores in the run above, most of it the 30 trim searches of about 33 short transients each.
 
 ## Documents
 
