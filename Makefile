@@ -2,7 +2,7 @@ IVERILOG := iverilog -g2012
 VVP      := vvp
 BUILD    := build
 
-.PHONY: all ctrl synth test-ctrl check signoff test convert clean
+.PHONY: all ctrl synth test-ctrl check signoff test convert plots clean
 
 all: ctrl synth
 
@@ -39,6 +39,10 @@ test: check signoff
 convert: ctrl
 	signoff sim signoff/invar_split.toml channel --corner tt --out $(BUILD)/convert
 	@grep '^code_' $(BUILD)/convert/spec/channel/tt/post.log
+
+# DATASHEET CURVES, from a finished sign-off run
+plots:
+	tclsh doc/plots/plots.tcl
 
 $(BUILD):
 	mkdir -p $@

@@ -40,6 +40,8 @@ At ss_cold the frames at codes 61 and 56 read 53 and 52 because the switch does 
 
 The trim search runs in test mode at T = 32. It finds the input-referred offset at the default code 1000 by bisection, sweeps the sixteen codes at the ideal threshold in one run, and keeps the code around the single decision flip whose offset is smallest. Every sample of every corner is shown, from the sign-off run.
 
+Both plots are generated files, drawn by doc/plots/plots.tcl (`make plots`) from the folder that a sign-off run leaves in build/signoff.
+
 ## Blocks
 
 | block | main sizes | figure |
