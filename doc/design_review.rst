@@ -16,7 +16,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - At ss_cold the clock buffer, register and pre-driver leave about 0.5 ns of the 2.5 ns clock-low half for the MSB step to settle, so a mid-scale input reads d5 = 0 while msb_settle still passes.
      - misses a binding row
      - A fixed strobe delay after the rising edge moves time to the DAC. Each plate has its own tapered pre-driver, the armed switch opens on F0 itself, and the controller's bridge delays follow the corner.
-     - strobe_margin_ns at every corner (project row strobe_margin), msb_settle and conversion. The Liberty delay of the controller at ss_cold is 1.27 ns, more than the 0.9 ns planned, and strobe_margin at ss_cold is negative (STROBE_SS), so this finding is still open there and listed in signoff/pending.
+     - strobe_margin_ns at every corner (project row strobe_margin), msb_settle and conversion. The Liberty delay of the controller at ss_cold is 1.27 ns, more than the 0.9 ns planned, and strobe_margin at ss_cold is -0.80 ns, so this finding is still open there and listed in signoff/pending.
    * - R2
      - The top-plate parasitic of 2 to 5 % of the array against a one-unit termination moves the bottom code by up to 2 LSB at ff_hot and clips a full-scale sine.
      - misses a binding row
@@ -26,7 +26,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A switch wide enough to track dumps enough charge at ff_hot to read codes 56 and 61 two codes high, and the pedestal at T = 32 eats the trim range.
      - misses a binding row
      - Half-size dummies on the top-plate side driven in antiphase. The switch bench measures pedestal against input and the trim range covers it.
-     - switch bench, pedestal_mv at every corner (PEDESTAL), and offset_trimmed.
+     - switch bench, pedestal_mv at every corner (project row switch_pedestal: -0.35, -0.24 and -0.49 mV at tt, ss_cold and ff_hot), and offset_trimmed.
    * - R4
      - A stale measure or a sweep with no flip moves the chosen trim code by one and leaves a full step of offset.
      - misses a binding row
@@ -51,7 +51,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A low-Vt switch NMOS at ff_hot could leak up to 2 uA with 1.35 V across it.
      - misses a binding row if high
      - 0.2 uA leakage budget, regular Vt if the low-Vt device leaks more.
-     - switch bench, leak_na at ff_hot (LEAK_FF). The low-Vt device stays.
+     - switch bench, leak_na at every corner (project row switch_leakage: 3.8 nA at ff_hot). The low-Vt device stays.
    * - C1
      - A rising input staircase hides incomplete tracking. With tau of 1.2 ns at ss_cold a step from code 2 to code 61 is 2 LSB short, while 5 LSB steps pass.
      - misses a binding row
