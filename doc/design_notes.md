@@ -14,6 +14,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 - **msb_settle was 1.70 ns at ss_cold** with 2 um of low-Vt pull-up a unit. The pull-up has little overdrive from 0.9 V, and the main-side NMOS let the plates bounce by 46 mV. Doubling the output stage to 4 um PMOS and 1 um NMOS a unit, with the tapers scaled to match, gives 1.16 ns.
 
+## Comparator
+
+These entries are taken from the comments that the comparator's files carry. The full list of failures met while sizing the comparator was not written down.
+
+- **The set-reset latch loaded the StrongARM outputs unequally.** The set-reset gates loaded lat_p and lat_m according to the stored state, which gave the latch an offset above 10 mV. Equal buffers now give both nodes one fixed load.
+- **The preamplifier recovered too slowly from overload at ss_cold.** Far from balance the loaded side fell to about 0.2 V. Cross-coupled diode clamps now hold the swing near 0.9 V.
+- **The preamplifier input is 15 fF, against 8 fF in the budget.** The pair is sized for about 5 mV of offset sigma (2.4 um2 of gate a side), and cascodes keep the Miller share off the top plate. See the top-plate parasitic below.
+
 ## Controller
 
 - **The controller delay at ss_cold is 1.27 ns, not the 0.9 ns that the plan budgets.** The kit's Liberty (ss_n40C_1v60) gives 0.39 ns for the clock buffer and 0.88 ns from clock to output of dfxtp_1 into 10 fF. The DAC window at ss_cold shrinks from 1.7 ns to about 1.33 ns, so strobe_margin at ss_cold is at risk.
