@@ -56,7 +56,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - A rising input staircase hides incomplete tracking. With tau of 1.2 ns at ss_cold a step from code 2 to code 61 is 2 LSB short, while 5 LSB steps pass.
      - misses a binding row
      - The twelve inputs are applied alternately from the low and high ends (2, 61, 7, 56 and so on).
-     - Channel bench. The case held: at ss_cold the code-61 frame reads 53 and the code-56 frame 52, so the row conversion is unmet there and listed in signoff/pending. The model runs, which must use the same order, are not built yet.
+     - Channel bench. The case held: at ss_cold the frames at codes 61, 56, 50 and 45 read 53, 52, 48 and 44, so the row conversion is unmet there and listed in signoff/pending. The model runs, which must use the same order, are not built yet.
    * - C2
      - Test mode did not say when the input is sampled, so a tester could trim against droop of a held sample, or read a stale or false decision at F0.
      - margin

@@ -32,7 +32,7 @@ The plot shows frames 1 to 4 of the channel testbench at tt (inputs at codes 2, 
 | switch leakage, worst (nA) | 0.035 | 0.003 | 3.8 |
 | trimmed offset, worst of 10 samples (mV) | 2.09 | 1.59 | 2.53 |
 
-At ss_cold the frames at codes 61 and 56 read 53 and 52 because the switch does not finish tracking the large step from the low end, and the other ten codes are exact. The decision time for 2 mV is 0.514 ns at ss_cold with a strobe delay of 0.505 ns, and the MSB-subarray step settles in 1.18 ns there.
+At ss_cold every input above mid-scale that follows a low one reads low: codes 61, 56, 50 and 45 read 53, 52, 48 and 44, because the switch does not finish tracking the step from the low end. The other eight codes are exact. The decision time for 2 mV is 0.514 ns at ss_cold with a strobe delay of 0.505 ns, and the MSB-subarray step settles in 1.18 ns there.
 
 ## Offset trim
 

@@ -20,6 +20,9 @@ These entries are taken from the comments that the comparator's files carry. The
 
 - **The set-reset latch loaded the StrongARM outputs unequally.** The set-reset gates loaded lat_p and lat_m according to the stored state, which gave the latch an offset above 10 mV. Equal buffers now give both nodes one fixed load.
 - **The preamplifier recovered too slowly from overload at ss_cold.** Far from balance the loaded side fell to about 0.2 V. Cross-coupled diode clamps now hold the swing near 0.9 V.
+- **A larger latch pair cost too much time.** An 8/0.3 um latch input pair cut the latch offset but moved strobe_margin at ss_cold to -1.5 ns, so the pair stays at 4/0.2 um.
+- **The set-reset latch starts metastable.** At the operating point dec sits near 0.73 V until the first strobe, so idle current must be taken from a transient.
+- **The trim in parallel with the loads turns the latch kick into offset.** The latch kicks the preamplifier outputs in common mode by 0.1 to 0.2 V at each strobe. With trim units in parallel with the loads the two outputs have unequal conductance, so the kick becomes a differential error that grows with the code. Measured through the latch at ff_hot, the outer steps are 4.6 to 5.3 mV against a DC step of 3.15 mV, which fits the worst trimmed offset of 2.53 mV at ff_hot in the sign-off run. A trim that feeds poly-set currents into the cascode sources was drawn up and passed the comparator and noise benches, but it was not run through the trim search, so it is not in the design yet. This is still open.
 - **The preamplifier input is 15 fF, against 8 fF in the budget.** The pair is sized for about 5 mV of offset sigma (2.4 um2 of gate a side), and cascodes keep the Miller share off the top plate. See the top-plate parasitic below.
 
 ## Controller
