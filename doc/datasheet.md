@@ -46,7 +46,7 @@ Both plots are generated files, drawn by doc/plots/plots.tcl (`make plots`) from
 
 | block | main sizes | figure |
 |---|---|---|
-| sample_switch | nfet_01v8_lvt 7/0.15 and pfet_01v8_lvt 4.5/0.35, two fingers each, half-size dummies | 20.9 fF on the top plate; opens 0.13 ns (tt) and 0.19 ns (ss_cold) after F0, held 0.1 ns later |
+| sample_switch | nfet_01v8_lvt 7/0.15 and pfet_01v8_lvt 4.5/0.35, two fingers each, half-size dummies | 20.9 fF on the top plate; opens 0.13 ns (tt) and 0.19 ns (ss_cold) after F0, held rises 0.11 ns (tt) and 0.15 ns (ss_cold) after that |
 | split_array | 4 x 4 um cap_mim_m3_1 units, 64 in the array, no main termination | 34.4 fF a unit at tt |
 | bp_drivers | 4 um pfet_01v8_lvt and 1 um nfet_01v8 a unit on the output stage, three-stage taper | 24.8 pF of MOS decoupling on vref_drv at ss_cold, 17 mV droop on the MSB step |
 | preamp | nfet_01v8_lvt pair 12.6/0.19 with cascodes, pfet_01v8 triode loads, 250 uA tail at tt | gain 4.5 (tt), 7.6 (ss_cold), 3.5 (ff_hot), from the channel testbench replicas |
