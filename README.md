@@ -78,7 +78,7 @@ make test
 
 The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While rows stay open it ends SIGNOFF OPEN.
 
-The whole of `make test` took 1161 s (19 minutes) of wall time on 8 cores in the run above, most of it the 30 trim searches of about 33 short transients each.
+The whole of `make test` took 1032 s (17 minutes) of wall time on 8 cores in the run above, most of it the 30 trim searches of about 33 short transients each.
 
 ## Documents
 
