@@ -52,6 +52,11 @@ xreplica_high top_high vref_replica outp_high outm_high trim_high trim_low trim_
 xreplica_low top_low vref_replica outp_low outm_low trim_high trim_low trim_low trim_low
 + vdd_replica 0 preamp
 
+* SETUP TIME OF THE DECISION REGISTER
+* Written into the table for the latch-side margin
+.csparam setup_rise = {sar_ctrl_setup_rise}
+.csparam setup_fall = {sar_ctrl_setup_fall}
+
 * The print step also caps ngspice's time step. At 50 ps the figures agree with
 * a 10 ps run to 2 ps of margin, in half the time.
 .tran 50p 463n
@@ -77,6 +82,11 @@ let i_vdda = -i(vsupply)
 let i_vref = -i(vreference)
 let gain_p = v(outp_high) - v(outm_high)
 let gain_m = v(outp_low) - v(outm_low)
+let clock = v(clk)
+let decision = v(dec)
+let setup_r = 0 * time + setup_rise
+let setup_f = 0 * time + setup_fall
 wrdata channel.dat top pre strobe d5 d4 d3 d2 d1 d0 dvalid i_vdda i_vref gain_p gain_m
++ clock decision setup_r setup_f
 .endc
 .end

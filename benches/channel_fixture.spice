@@ -20,9 +20,9 @@ rreset rst_source rst_n 1k
 
 * CONTROLLER
 xctrl clk rst_n dec test tcode5 tcode4 tcode3 tcode2 tcode1 tcode0
-+ samp arm sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ samp arm_open arm_close sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + dout5 dout4 dout3 dout2 dout1 dout0 dvalid cmp_q sar_ctrl
 
 * CHANNEL
-xchan vin vref clk samp arm sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xchan vin vref clk samp arm_open arm_close sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + trim3 trim2 trim1 trim0 dec vdda 0 channel

@@ -114,6 +114,49 @@ proc channel::strobeMargin {table vdd gain} {
     return $worst
 }
 
+# LATCH-SIDE MARGIN
+# For every bit cycle of every judged frame in which dec changes: the
+# falling clock edge that registers the decision, less the last crossing of
+# vdd/2 by dec after the strobe, less the register's setup time for that
+# direction (Liberty, written by the deck). A cycle in which dec keeps its
+# level sets no bound. A crossing after the edge is searched up to the next
+# rising edge and gives a negative margin.
+proc channel::latchMargin {table vdd} {
+    variable codes
+    variable period
+    set times [wave::column $table time]
+    set clock [wave::column $table clock]
+    set decision [wave::column $table decision]
+    set strobe [wave::column $table strobe]
+    set setupRise [lindex [wave::column $table setup_r] 0]
+    set setupFall [lindex [wave::column $table setup_f] 0]
+    set worst ""
+    for {set n 1} {$n <= [llength $codes]} {incr n} {
+        for {set k 0} {$k < 6} {incr k} {
+            set from [expr {[frameStart $n] + $k * $period}]
+            set edgeSearch [expr {$from + $period - 0.5 * $period}]
+            set tEdge [wave::cross $times $clock [expr {0.5 * $vdd}] fall \
+                $edgeSearch [expr {$from + 1.5 * $period}]]
+            set tStrobe [wave::cross $times $strobe [expr {0.5 * $vdd}] rise $from $tEdge]
+            set last [wave::lastCross $times $decision [expr {0.5 * $vdd}] \
+                $tStrobe [expr {$tEdge + 0.45 * $period}]]
+            if {[llength $last] == 0} {
+                continue
+            }
+            lassign $last tDecision direction
+            set setup [expr {$direction eq "rise" ? $setupRise : $setupFall}]
+            set margin [expr {$tEdge - $tDecision - $setup}]
+            if {$worst eq "" || $margin < [lindex $worst 0]} {
+                set worst [list $margin $n [expr {5 - $k}]]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "dec never changes in the judged frames"
+    }
+    return $worst
+}
+
 proc channel::replicaGain {table} {
     variable gainStep
     set high [lindex [wave::column $table gain_p] 0]
@@ -130,6 +173,7 @@ proc channel::figures {table vdd vref} {
     set gain [replicaGain $table]
     lassign [power $table $vdd $vref] total analog reference
     lassign [strobeMargin $table $vdd $gain] margin frame bit kind
+    lassign [latchMargin $table $vdd] latch latchFrame latchBit
     set result [dict create \
         code_error_lsb [codeError $measured] \
         power_mw $total \
@@ -139,6 +183,9 @@ proc channel::figures {table vdd vref} {
         strobe_worst_frame $frame \
         strobe_worst_bit $bit \
         strobe_worst_at_preamp [expr {$kind eq "pre"}] \
+        latch_margin_ns [expr {$latch * 1e9}] \
+        latch_worst_frame $latchFrame \
+        latch_worst_bit $latchBit \
         preamp_gain $gain]
     set n 0
     foreach code $measured {

@@ -13,12 +13,15 @@ vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk_src clk 50
 
 * CONTROLLER OUTPUTS
-* samp high from the previous F6, arm from R0, and the hold pattern of the MSB subarray on F0.
+* samp high from the previous F6, arm_close from R6 to R0, arm_open from R0, and the hold
+* pattern of the MSB subarray on F0.
 * 500 ohm stands for the register output.
 vsamp samp_src 0 pwl(0 {vdd} {10.025n+tdel} {vdd} {10.025n+tdel+tedge} 0)
 rsamp samp_src samp 500
-varm arm_src 0 pwl(0 0 {7.525n+tdel} 0 {7.525n+tdel+tedge} {vdd} {12.525n+tdel} {vdd} {12.525n+tdel+tedge} 0)
-rarm arm_src arm 500
+varm_open arm_open_src 0 pwl(0 0 {7.525n+tdel} 0 {7.525n+tdel+tedge} {vdd} {12.525n+tdel} {vdd} {12.525n+tdel+tedge} 0)
+rarm_open arm_open_src arm_open 500
+varm_close arm_close_src 0 pwl(0 0 {2.525n+tdel} 0 {2.525n+tdel+tedge} {vdd} {7.525n+tdel} {vdd} {7.525n+tdel+tedge} 0)
+rarm_close arm_close_src arm_close 500
 vmsb msb_src 0 pwl(0 0 {10.025n+tdel} 0 {10.025n+tdel+tedge} {vdd})
 rcm4 msb_src cm4 500
 rcm3 msb_src cm3 500
@@ -47,7 +50,7 @@ rref000 ref000_src ref000_pad 10
 lref000 ref000_pad ref000 1n
 vdda000 vdda000_src 0 {vdd}
 rdda000 vdda000_src vdda000 0.5
-xdac000 in000 top000 clk samp arm held000 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xdac000 in000 top000 clk samp arm_open arm_close held000 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + ref000 vdda000 0 dac_core
 xpre000 top000 ref000 outp000 outm000 trim_high trim_low trim_low trim_low vdda000 0 preamp ; next stage at trim 1000
 
@@ -58,7 +61,7 @@ rref045 ref045_src ref045_pad 10
 lref045 ref045_pad ref045 1n
 vdda045 vdda045_src 0 {vdd}
 rdda045 vdda045_src vdda045 0.5
-xdac045 in045 top045 clk samp arm held045 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xdac045 in045 top045 clk samp arm_open arm_close held045 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + ref045 vdda045 0 dac_core
 xpre045 top045 ref045 outp045 outm045 trim_high trim_low trim_low trim_low vdda045 0 preamp ; next stage at trim 1000
 
@@ -69,7 +72,7 @@ rref090 ref090_src ref090_pad 10
 lref090 ref090_pad ref090 1n
 vdda090 vdda090_src 0 {vdd}
 rdda090 vdda090_src vdda090 0.5
-xdac090 in090 top090 clk samp arm held090 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xdac090 in090 top090 clk samp arm_open arm_close held090 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + ref090 vdda090 0 dac_core
 xpre090 top090 ref090 outp090 outm090 trim_high trim_low trim_low trim_low vdda090 0 preamp ; next stage at trim 1000
 

@@ -17,8 +17,10 @@ rclk clk_src clk 50
 * 500 ohm stands for the register output.
 vsamp samp_src 0 pwl(0 {vdd} {60.025n+tdel} {vdd} {60.025n+tdel+tedge} 0)
 rsamp samp_src samp 500
-varm arm_src 0 pwl(0 0 {57.525n+tdel} 0 {57.525n+tdel+tedge} {vdd} {62.525n+tdel} {vdd} {62.525n+tdel+tedge} 0)
-rarm arm_src arm 500
+varm_open arm_open_src 0 pwl(0 0 {57.525n+tdel} 0 {57.525n+tdel+tedge} {vdd} {62.525n+tdel} {vdd} {62.525n+tdel+tedge} 0)
+rarm_open arm_open_src arm_open 500
+varm_close arm_close_src 0 pwl(0 0 {52.525n+tdel} 0 {52.525n+tdel+tedge} {vdd} {57.525n+tdel} {vdd} {57.525n+tdel+tedge} 0)
+rarm_close arm_close_src arm_close 500
 vlow low 0 0
 rcm4 low cm4 500
 rcm3 low cm3 500
@@ -40,7 +42,7 @@ rin000 in000_src in000 50
 vref000 ref000_src 0 {vref}
 rref000 ref000_src ref000_pad 10
 lref000 ref000_pad ref000 1n
-xdac000 in000 top000 clk samp arm held000 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xdac000 in000 top000 clk samp arm_open arm_close held000 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + ref000 vdda 0 dac_core
 xpre000 top000 ref000 outp000 outm000 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
@@ -49,7 +51,7 @@ rin045 in045_src in045 50
 vref045 ref045_src 0 {vref}
 rref045 ref045_src ref045_pad 10
 lref045 ref045_pad ref045 1n
-xdac045 in045 top045 clk samp arm held045 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xdac045 in045 top045 clk samp arm_open arm_close held045 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + ref045 vdda 0 dac_core
 xpre045 top045 ref045 outp045 outm045 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
@@ -58,7 +60,7 @@ rin090 in090_src in090 50
 vref090 ref090_src 0 {vref}
 rref090 ref090_src ref090_pad 10
 lref090 ref090_pad ref090 1n
-xdac090 in090 top090 clk samp arm held090 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
+xdac090 in090 top090 clk samp arm_open arm_close held090 cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + ref090 vdda 0 dac_core
 xpre090 top090 ref090 outp090 outm090 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 

@@ -113,6 +113,35 @@ proc wave::cross {times values level direction from to} {
     error [format "no %s crossing of %.4g V between %.4g and %.4g s" $direction $level $from $to]
 }
 
+# LAST CROSSING of level in either direction within from..to
+# Returns {time direction}, or an empty list when the signal stays on one side.
+proc wave::lastCross {times values level from to} {
+    set first [index $times $from]
+    set last [index $times $to]
+    set found {}
+    set previous [at $times $values $from]
+    set tPrevious $from
+    for {set i [expr {$first + 1}]} {$i <= $last + 1 && $i < [llength $times]} {incr i} {
+        set t [lindex $times $i]
+        set v [lindex $values $i]
+        if {$t > $to} {
+            set v [at $times $values $to]
+            set t $to
+        }
+        if {($previous < $level && $v >= $level) || ($previous > $level && $v <= $level)} {
+            set found [list \
+                [expr {$tPrevious + ($level - $previous) * ($t - $tPrevious) / ($v - $previous)}] \
+                [expr {$v > $previous ? "rise" : "fall"}]]
+        }
+        set previous $v
+        set tPrevious $t
+        if {$t >= $to} {
+            break
+        }
+    }
+    return $found
+}
+
 # LAST EXIT FROM A BAND
 # Returns the last time within from..to at which the signal leaves or is
 # outside centre +- band, or from when it stays inside throughout.

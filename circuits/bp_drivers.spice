@@ -1,12 +1,13 @@
 .subckt bp_drivers cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0 held
 + bm4 bm3 bm2 bm1 bm0 bmt bn4 bn3 bn2 bn1 bn0 vref_drv vdda vss
 
-* Each plate has its own chain: a first gate, two tapered inverters on vdda and an output
-* inverter between vref_drv and vss, so a control at 1 puts its plate at vref_drv. The
-* first gate of an MSB-subarray plate is a NAND with held, which keeps the plate on vss
-* while the sampling switch can conduct. Output widths follow the weight, 4 um of PMOS and
-* 1 um of NMOS a unit, which settles the 32-unit step to 3.5 mV in 1.16 ns at ss_cold.
-* Every first gate loads the controller by 5 fF or less.
+* Each plate has its own chain: a NAND with held, two tapered inverters on vdda and an
+* output inverter between vref_drv and vss, so a control at 1 puts its plate at vref_drv
+* once held is high. held falls before the sampling switch can conduct, so every plate,
+* of the main subarray as well, is on vss from the closing edge and not a register
+* delay later. Output widths follow the weight, 4 um of PMOS and 1 um of NMOS a unit,
+* which settles the 32-unit step to 3.5 mV in 1.16 ns at ss_cold. Every first gate
+* loads the controller by 5 fF or less.
 * The output PMOS has its n-well on vref_drv. Its gate swings to vdda, so it is off by at
 * least 0.7 V when the plate is low.
 
@@ -87,8 +88,10 @@ xmt_out_p bmt mt_drive vref_drv vref_drv sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 
 * MAIN SUBARRAY
 
 * bn4, 16 units
-xn4_first_n n4_first cn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn4_first_p n4_first cn4 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn4_first_nc n4_first cn4 n4_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_first_nh n4_stack held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_first_pc n4_first cn4 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn4_first_ph n4_first held vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn4_taper_n n4_taper n4_first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4_taper_p n4_taper n4_first vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 xn4_drive_n n4_drive n4_taper vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -97,8 +100,10 @@ xn4_out_n bn4 n4_drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 
 xn4_out_p bn4 n4_drive vref_drv vref_drv sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 
 * bn3, 8 units
-xn3_first_n n3_first cn3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xn3_first_p n3_first cn3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3_first_nc n3_first cn3 n3_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3_first_nh n3_stack held vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3_first_pc n3_first cn3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3_first_ph n3_first held vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3_taper_n n3_taper n3_first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3_taper_p n3_taper n3_first vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn3_drive_n n3_drive n3_taper vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -107,8 +112,10 @@ xn3_out_n bn3 n3_drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 a
 xn3_out_p bn3 n3_drive vref_drv vref_drv sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * bn2, 4 units
-xn2_first_n n2_first cn2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn2_first_p n2_first cn2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2_first_nc n2_first cn2 n2_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_first_nh n2_stack held vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_first_pc n2_first cn2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2_first_ph n2_first held vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn2_taper_n n2_taper n2_first vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xn2_taper_p n2_taper n2_first vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xn2_drive_n n2_drive n2_taper vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -117,8 +124,10 @@ xn2_out_n bn2 n2_drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xn2_out_p bn2 n2_drive vref_drv vref_drv sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 
 * bn1, 2 units
-xn1_first_n n1_first cn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn1_first_p n1_first cn1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1_first_nc n1_first cn1 n1_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1_first_nh n1_stack held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1_first_pc n1_first cn1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1_first_ph n1_first held vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn1_taper_n n1_taper n1_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn1_taper_p n1_taper n1_first vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn1_drive_n n1_drive n1_taper vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -127,8 +136,10 @@ xn1_out_n bn1 n1_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xn1_out_p bn1 n1_drive vref_drv vref_drv sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * bn0, 1 unit
-xn0_first_n n0_first cn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn0_first_p n0_first cn0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn0_first_nc n0_first cn0 n0_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn0_first_nh n0_stack held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn0_first_pc n0_first cn0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn0_first_ph n0_first held vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn0_taper_n n0_taper n0_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn0_taper_p n0_taper n0_first vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn0_drive_n n0_drive n0_taper vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86

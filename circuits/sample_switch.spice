@@ -1,4 +1,4 @@
-.subckt sample_switch vin top clk samp arm held vdda vss
+.subckt sample_switch vin top clk samp arm_open arm_close held vdda vss
 
 * TRANSMISSION GATE
 * Sized by the 20 fF top-plate budget, not by tracking. A gate that tracks in 0.8 ns over
@@ -16,8 +16,8 @@ xdummy_p top dummy_gate_p top vdda sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=
 * OPEN REQUEST
 * open_request = NOT(samp AND (NOT arm OR clk)), so an armed switch opens on the falling
 * clock edge itself. clk sits next to the output in the PMOS stack because it arrives last.
-xarm_n arm_b arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xarm_p arm_b arm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xarm_n arm_b arm_open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_p arm_b arm_open vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 xopen_ns open_request samp open_n1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xopen_na open_n1 arm_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58

@@ -8,7 +8,8 @@ module sar_ctrl (
     input  logic       test,
     input  logic [5:0] tcode,
     output logic       samp,
-    output logic       arm,
+    output logic       arm_open,
+    output logic       arm_close,
     output logic       sen,
     output logic [4:0] cm,
     output logic       cmt,
@@ -39,7 +40,7 @@ module sar_ctrl (
     assign weight = 5'b10000 >> (step - 3'd1);
 
     // FALLING-EDGE REGISTERS
-    // F0 is taken only once arm is high, so a reset released while the clock
+    // F0 is taken only once arm_open is high, so a reset released while the clock
     // is high still gives the first frame a full sampling period.
     // In test mode the capacitors stay put and dout carries the six
     // decisions of the frame, first strobe in bit 5.
@@ -61,7 +62,7 @@ module sar_ctrl (
             dvalid <= 1'b0;
 
             case (step)
-                3'd0: if (arm) begin
+                3'd0: if (arm_open) begin
                     samp       <= 1'b0;
                     sen        <= 1'b1;
                     cmt        <= 1'b1;
@@ -94,12 +95,20 @@ module sar_ctrl (
         end
     end
 
-    // RISING-EDGE ARM
+    // RISING-EDGE ARM FLAGS
+    // The switch opens on the falling edge after arm_open is set (F0) and
+    // closes on the falling edge after arm_close is set (F6), so neither
+    // edge waits for a register. Two flags are needed because the same
+    // samp and clock levels must close the switch at F6 and keep it open
+    // after F0.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            arm <= 1'b0;
-        else
-            arm <= (step == 3'd0);
+        if (!rst_n) begin
+            arm_open  <= 1'b0;
+            arm_close <= 1'b0;
+        end else begin
+            arm_open  <= (step == 3'd0);
+            arm_close <= (step == 3'd6);
+        end
     end
 
 endmodule

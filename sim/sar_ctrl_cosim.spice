@@ -18,7 +18,7 @@
 .param sar_ctrl_setup_fall  = {vdd < 1.71 ? 0.307n : vdd < 1.89 ? 0.114n : 0.070n}
 
 .subckt sar_ctrl clk rst_n cmp test tcode5 tcode4 tcode3 tcode2 tcode1 tcode0
-+ samp arm sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ samp arm_open arm_close sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + dout5 dout4 dout3 dout2 dout1 dout0 dvalid cmp_q
 
 * INPUT BRIDGES
@@ -31,13 +31,13 @@ ainputs [rst_n cmp test tcode5 tcode4 tcode3 tcode2 tcode1 tcode0]
 * signoff rewrites $ROOT only in decks that it runs itself, not in decks that a script writes,
 * so the path is kept out of this file.
 acore [rst_n_d clk_d cmp_d test_d tcode5_d tcode4_d tcode3_d tcode2_d tcode1_d tcode0_d]
-+ [samp_d arm_d sen_d cm4_d cm3_d cm2_d cm1_d cm0_d cmt_d cn4_d cn3_d cn2_d cn1_d cn0_d
++ [samp_d arm_open_d arm_close_d sen_d cm4_d cm3_d cm2_d cm1_d cm0_d cmt_d cn4_d cn3_d cn2_d cn1_d cn0_d
 + dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d cmp_q_d] sar_ctrl_vvp
 
 * OUTPUT BRIDGES
-aoutputs [samp_d arm_d sen_d cm4_d cm3_d cm2_d cm1_d cm0_d cmt_d cn4_d cn3_d cn2_d cn1_d cn0_d
+aoutputs [samp_d arm_open_d arm_close_d sen_d cm4_d cm3_d cm2_d cm1_d cm0_d cmt_d cn4_d cn3_d cn2_d cn1_d cn0_d
 + dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d cmp_q_d]
-+ [samp arm sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
++ [samp arm_open arm_close sen cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0
 + dout5 dout4 dout3 dout2 dout1 dout0 dvalid cmp_q] output_bridge
 
 .model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2}

@@ -13,7 +13,7 @@ module sar_ctrl_tb;
     logic       test = 1'b0;
     logic [5:0] tcode = 6'd0;
 
-    logic       samp, arm, sen, cmt, dvalid, cmp_q;
+    logic       samp, arm_open, arm_close, sen, cmt, dvalid, cmp_q;
     logic [4:0] cm, cn;
     logic [5:0] dout;
 
@@ -27,15 +27,16 @@ module sar_ctrl_tb;
         .cmp    (cmp),
         .test   (test),
         .tcode  (tcode),
-        .samp   (samp),
-        .arm    (arm),
-        .sen    (sen),
-        .cm     (cm),
-        .cmt    (cmt),
-        .cn     (cn),
-        .dout   (dout),
-        .dvalid (dvalid),
-        .cmp_q  (cmp_q)
+        .samp      (samp),
+        .arm_open  (arm_open),
+        .arm_close (arm_close),
+        .sen       (sen),
+        .cm        (cm),
+        .cmt       (cmt),
+        .cn        (cn),
+        .dout      (dout),
+        .dvalid    (dvalid),
+        .cmp_q     (cmp_q)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -64,7 +65,9 @@ module sar_ctrl_tb;
     real held = 0.0;
     logic switch_on;
 
-    assign switch_on = samp && !(arm && !clk);
+    // The switch of the channel: closed by samp unless arm_open and a low
+    // clock open it (F0), and closed by arm_close and a low clock (F6).
+    assign switch_on = (samp && !(arm_open && !clk)) || (arm_close && !clk);
 
     always @(switch_on or vin)
         if (switch_on)
@@ -79,9 +82,10 @@ module sar_ctrl_tb;
         end
 
     // REFERENCE SEQUENCE
-    // The expected step and arm follow the frame independently of the design.
+    // The expected step and arm flags follow the frame independently of the design.
     int         step = 0;
     logic       armed = 1'b0;
+    logic       closing = 1'b0;
     bit         started = 1'b0;    // reset has been applied once
     bit         frame_test = 1'b0;
     logic [5:0] frame_code = 6'd0;
@@ -116,7 +120,7 @@ module sar_ctrl_tb;
         bit bad;
         // Icarus returns 1 for $isunknown of a concatenation inside a task,
         // so a reduction XOR, which is x for any x or z bit, is used instead.
-        bad = (^{samp, arm, sen, cm, cmt, cn, dout, dvalid, cmp_q}) === 1'bx;
+        bad = (^{samp, arm_open, arm_close, sen, cm, cmt, cn, dout, dvalid, cmp_q}) === 1'bx;
         if (bad)
             unknown++;
         check(!bad, {"unknown output at ", where});
@@ -125,25 +129,28 @@ module sar_ctrl_tb;
     always @(negedge rst_n) begin
         step    = 0;
         armed   = 1'b0;
+        closing = 1'b0;
         started = 1'b1;
         strobes = 0;
         #(SETTLE);
         check_known("reset");
-        check({samp, arm, sen, cm, cmt, cn, dout, dvalid, cmp_q}
-              == {1'b1, 1'b0, 1'b0, 5'd0, 1'b0, 5'd0, 6'd0, 1'b0, 1'b0},
+        check({samp, arm_open, arm_close, sen, cm, cmt, cn, dout, dvalid, cmp_q}
+              == {1'b1, 1'b0, 1'b0, 1'b0, 5'd0, 1'b0, 5'd0, 6'd0, 1'b0, 1'b0},
               "reset state");
     end
 
     always @(posedge clk) begin
         if (rst_n && started) begin
-            armed = (step == 0);
+            armed   = (step == 0);
+            closing = (step == 6);
             if (sen === 1'b1)
                 strobes++;
             if (step == 0)
                 check(sen === 1'b0, "strobe enabled at R0");
             #(SETTLE);
             check_known("R");
-            check(arm === armed, $sformatf("arm %b, expected %b", arm, armed));
+            check(arm_open === armed, $sformatf("arm_open %b, expected %b", arm_open, armed));
+            check(arm_close === closing, $sformatf("arm_close %b, expected %b", arm_close, closing));
         end
     end
 
@@ -175,6 +182,7 @@ module sar_ctrl_tb;
                 else
                     {want_cm, want_cn} = {5'b11111, 5'b00000};
                 check(samp === 1'b0 && sen === 1'b1 && cmt === 1'b1, "F0 controls");
+                check(switch_on === 1'b0, "switch still closed after F0");
                 check(cm === want_cm && cn === want_cn,
                       $sformatf("F0 pattern cm %b cn %b, expected %b %b", cm, cn, want_cm, want_cn));
                 if (frame_test)
@@ -196,6 +204,7 @@ module sar_ctrl_tb;
                 check(samp === 1'b1 && sen === 1'b0 && cm === 5'd0 && cn === 5'd0 && cmt === 1'b0,
                       "F6 controls");
                 check(dout === decisions, $sformatf("dout %b, decisions %b", dout, decisions));
+                check(switch_on === 1'b1, "switch still open after F6");
                 check(strobes == 6, $sformatf("%0d strobes in the frame", strobes));
             end
             {last_cm, last_cn} = {cm, cn};

@@ -10,6 +10,31 @@ set tau 0.15e-9
 set lag 0.2e-9
 set gainTrue 4.0
 
+# dec toggles at every strobe, rising after riseDelay and falling after
+# fallDelay, unless decisionsToggle is 0
+set riseDelay 0.5e-9
+set fallDelay 0.2e-9
+set setupRise 0.1e-9
+set setupFall 0.6e-9
+set decisionsToggle 1
+
+proc decisionAt {t strobeDelay} {
+    if {!$::decisionsToggle} {
+        return 0.0
+    }
+    set p $channel::period
+    set sinceFirst [expr {$t - $strobeDelay - 2.5e-9}]
+    set count [expr {int(floor($sinceFirst / $p))}]
+    set into [expr {$sinceFirst - $count * $p}]
+    # after strobe number count the level is high for odd counts
+    set level [expr {$count % 2}]
+    set delay [expr {$level ? $::riseDelay : $::fallDelay}]
+    if {$into < $delay} {
+        set level [expr {1 - $level}]
+    }
+    return [expr {$level ? 1.8 : 0.0}]
+}
+
 proc topAt {t} {
     set p $channel::period
     set n [expr {int(floor(($t - $channel::firstF0) / (7 * $p)))}]
@@ -50,6 +75,10 @@ proc makeTable {strobeDelay {codes ""} {dvalidOk 1}} {
         dict lappend table i_vref 0.05e-3
         dict lappend table gain_p [expr {0.9 + 4e-3}]
         dict lappend table gain_m [expr {0.9 - 4e-3}]
+        dict lappend table clock [expr {fmod($t, $p) >= 2.5e-9 ? 1.8 : 0.0}]
+        dict lappend table decision [decisionAt $t $strobeDelay]
+        dict lappend table setup_r $::setupRise
+        dict lappend table setup_f $::setupFall
     }
     return $table
 }
@@ -100,6 +129,34 @@ harness::equal "strobe margin found at the preamplifier" {dict get $figures stro
 
 set early [channel::figures [makeTable -1.3e-9] 1.8 0.9]
 harness::equal "early strobe gives a negative margin" {dict get $early strobe_margin_ns} -0.607 0.015
+
+# LATCH-SIDE MARGIN
+# Strobe at F + 2.8 ns, next F at F + 5 ns: rising decisions leave
+# 2.2 - 0.5 - 0.1 = 1.6 ns, falling ones 2.2 - 0.2 - 0.6 = 1.4 ns.
+harness::equal "latch margin takes the falling decision's setup" {dict get $figures latch_margin_ns} 1.4 0.015
+set setupRise 0.6e-9
+set setupFall 0.1e-9
+harness::equal "latch margin with the setups exchanged" {
+    dict get [channel::figures [makeTable 0.3e-9] 1.8 0.9] latch_margin_ns
+} 1.1 0.015
+set setupRise 0.1e-9
+set setupFall 0.6e-9
+set riseDelay 2.5e-9
+harness::equal "decision after the edge gives a negative margin" {
+    dict get [channel::figures [makeTable 0.3e-9] 1.8 0.9] latch_margin_ns
+} -0.4 0.015
+set riseDelay 0.5e-9
+set decisionsToggle 0
+harness::fails "dec that never changes fails" {
+    channel::figures [makeTable 0.3e-9] 1.8 0.9
+} "*dec never changes*"
+set decisionsToggle 1
+harness::equal "last crossing of a triangle" {
+    lindex [wave::lastCross {0 1e-9 2e-9} {0 2 0} 1.0 0 2e-9] 1
+} fall
+harness::equal "no crossing on a flat line" {
+    wave::lastCross {0 1e-9 2e-9} {0.5 0.5 0.5} 1.0 0 2e-9
+} ""
 
 set wrong $channel::codes
 lset wrong 3 58
