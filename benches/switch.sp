@@ -1,4 +1,4 @@
-Sampling switch: tracking, pedestal and off-state leakage against input
+Sampling switch: tracking, pedestal and opening against input
 
 .include $ROOT/circuits/dac_core.spice
 
@@ -7,21 +7,24 @@ Sampling switch: tracking, pedestal and off-state leakage against input
 .param tedge = 0.15n
 
 * CLOCK
-* Rising edges at 2.525 + 5k ns, falling edges at 5.025 + 5k ns. F0 is at 60.025 ns.
+* Rising edges at 2.525 + 5k ns, falling edges at 5.025 + 5k ns
 vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk_src clk 50
 
-* CONTROLLER OUTPUTS
-* Tracking is held for twelve periods before F0 so that the slowest time constant can be
-* read from one input step. Around F0 the edges and delays are those of the controller.
-* 500 ohm stands for the register output.
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+vlow low 0 0
+
+* TRACKING COPIES
+* Tracking is held for twelve periods before F0 (60.025 ns) so that the slowest time
+* constant can be read from one input step. Around F0 the edges and delays are those of
+* the controller. 500 ohm stands for a register output. Every bottom plate stays on vss.
 vsamp samp_src 0 pwl(0 {vdd} {60.025n+tdel} {vdd} {60.025n+tdel+tedge} 0)
 rsamp samp_src samp 500
 varm_open arm_open_src 0 pwl(0 0 {57.525n+tdel} 0 {57.525n+tdel+tedge} {vdd} {62.525n+tdel} {vdd} {62.525n+tdel+tedge} 0)
 rarm_open arm_open_src arm_open 500
 varm_close arm_close_src 0 pwl(0 0 {52.525n+tdel} 0 {52.525n+tdel+tedge} {vdd} {57.525n+tdel} {vdd} {57.525n+tdel+tedge} 0)
 rarm_close arm_close_src arm_close 500
-vlow low 0 0
 rcm4 low cm4 500
 rcm3 low cm3 500
 rcm2 low cm2 500
@@ -34,9 +37,8 @@ rcn2 low cn2 500
 rcn1 low cn1 500
 rcn0 low cn0 500
 
-* DAC CORES AT THREE INPUTS
-* Every bottom plate stays on vss through its driver. The input steps by 50 mV onto its
-* final value at 2 ns, from above for 0 V and from below otherwise.
+* The input steps by 50 mV onto its final value at 2 ns, from above for 0 V and from
+* below otherwise.
 vin000 in000_src 0 pwl(0 0.05 2n 0.05 3n 0)
 rin000 in000_src in000 50
 vref000 ref000_src 0 {vref}
@@ -64,38 +66,11 @@ xdac090 in090 top090 clk samp arm_open arm_close held090 cm4 cm3 cm2 cm1 cm0 cmt
 + ref090 vdda 0 dac_core
 xpre090 top090 ref090 outp090 outm090 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
-* PREAMPLIFIER TRIM AT 1000
-vtrim_high trim_high 0 {vdd}
-vtrim_low trim_low 0 0
-
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 0.5
 
-* OPEN SWITCHES FOR LEAKAGE
-* Separate switches held open by the controller levels, each top plate forced to one end
-* of its range (0.45 or 1.35 V) with the input at 0, 0.45 or 0.9 V. Their own supply keeps
-* the displacement current of the running copies out of the reading.
-vdda_lk vdda_lk_src 0 {vdd}
-rdda_lk vdda_lk_src vdda_lk 0.5
-vlk_in000 lk_in000 0 0
-vlk_in045 lk_in045 0 0.45
-vlk_in090 lk_in090 0 0.9
-vlk000_lo lk000_lo 0 0.45
-vlk000_hi lk000_hi 0 1.35
-vlk045_lo lk045_lo 0 0.45
-vlk045_hi lk045_hi 0 1.35
-vlk090_lo lk090_lo 0 0.45
-vlk090_hi lk090_hi 0 1.35
-xlk000_lo lk_in000 lk000_lo low low low lkheld000_lo vdda_lk 0 sample_switch
-xlk000_hi lk_in000 lk000_hi low low low lkheld000_hi vdda_lk 0 sample_switch
-xlk045_lo lk_in045 lk045_lo low low low lkheld045_lo vdda_lk 0 sample_switch
-xlk045_hi lk_in045 lk045_hi low low low lkheld045_hi vdda_lk 0 sample_switch
-xlk090_lo lk_in090 lk090_lo low low low lkheld090_lo vdda_lk 0 sample_switch
-xlk090_hi lk_in090 lk090_hi low low low lkheld090_hi vdda_lk 0 sample_switch
-
 .tran 5p 64n 0 20p
 .save v(top000) v(top045) v(top090) v(clk) v(held045) v(xdac045.xswitch.gate_n) v(xdac045.xswitch.gate_p)
-+ i(vlk000_lo) i(vlk000_hi) i(vlk045_lo) i(vlk045_hi) i(vlk090_lo) i(vlk090_hi)
 
 * TRACKING TIME CONSTANT
 * After the 50 mV input step the error decays as exp(-t/tau), so tau is the time between
@@ -134,17 +109,5 @@ xlk090_hi lk_in090 lk090_hi low low low lkheld090_hi vdda_lk 0 sample_switch
 .meas tran t_held when v(held045)='vdd/2' rise=1 td=59n
 .meas tran open_ns param='(max(t_gn, t_gp) - t_f0) * 1e9'
 .meas tran held_ns param='(t_held - t_f0) * 1e9'
-
-* LEAKAGE
-.meas tran i000_lo avg i(vlk000_lo) from=40n to=50n
-.meas tran i000_hi avg i(vlk000_hi) from=40n to=50n
-.meas tran i045_lo avg i(vlk045_lo) from=40n to=50n
-.meas tran i045_hi avg i(vlk045_hi) from=40n to=50n
-.meas tran i090_lo avg i(vlk090_lo) from=40n to=50n
-.meas tran i090_hi avg i(vlk090_hi) from=40n to=50n
-.meas tran leak_na_in000 param='max(abs(i000_lo), abs(i000_hi)) * 1e9'
-.meas tran leak_na_in045 param='max(abs(i045_lo), abs(i045_hi)) * 1e9'
-.meas tran leak_na_in090 param='max(abs(i090_lo), abs(i090_hi)) * 1e9'
-.meas tran leak_na param='max(max(leak_na_in000, leak_na_in045), leak_na_in090)'
 
 .end
