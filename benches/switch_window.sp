@@ -11,6 +11,7 @@ Sampling switch: full-range steps through the controller's window
 vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk_src clk 50
 
+* PREAMPLIFIER TRIM AT 1000 AND LOW LEVEL
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
 vlow low 0 0
