@@ -1,0 +1,504 @@
+# Magic, sky130A: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_core.tcl
+
+set output [expr {[info exists env(DAC_CORE_GDS)] ? $env(DAC_CORE_GDS) : "build/dac_core.gds"}]
+snap internal
+
+# DRAWING HELPERS
+# Coordinates are in um and snapped to the 5 nm grid.
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Contact areas as Magic draws them: cut plus the enclosure of the lower metal. A via1
+# gets 0.085 um of both metals along the wire it sits on (v: vertical, h: horizontal).
+proc via1 {x y {along v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    set dx [expr {$along eq "h" ? 0.16 : 0.13}]
+    set dy [expr {$along eq "h" ? 0.13 : 0.16}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+proc place {cell x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell
+}
+
+proc pin {name layer x y} {
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+}
+
+# TRANSISTORS
+# Each device is the kit's generator cell with its own guard ring, placed by the lower left
+# corner of the ring's centre line. The ring side given as the source side carries metal 1
+# and a metal 2 bar, so source and body meet there. From there:
+#   width  = 1.14 + nf * pitch, with pitch = 0.29 + gate length (0.185 at least when nf > 1)
+#   height = finger width + 1.57 (NMOS) or 1.66 (PMOS)
+#   source and drain columns at 0.57 + i * pitch, gate pads 0.51 inside the ring
+# Fingers under 0.26 um long have their gate pads on alternate sides, the first at the
+# bottom.
+
+set generated [dict create]
+
+proc mos {type w l nf x y source_side} {
+    global generated
+    set key [list $type $w $l $nf $source_side]
+    if {![dict exists $generated $key]} {
+        set finger [expr {$w / double($nf)}]
+        set top [expr {$source_side eq "top" ? 100 : 0}]
+        set bottom [expr {$source_side eq "bottom" ? 100 : 0}]
+        dict set generated $key [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w [grid $finger] l $l nf $nf viagt $top viagb $bottom]
+    }
+    place [dict get $generated $key] $x $y
+
+    set half [expr {ceil(($nf > 1 ? max($l, 0.185) : $l) / 0.01 - 1e-9) * 0.005}]
+    set pitch [expr {2 * ($half + 0.145)}]
+    set finger [expr {$w / double($nf)}]
+    set height [expr {$finger + ([string match n* $type] ? 1.57 : 1.66)}]
+    set device [dict create x $x y $y nf $nf pitch $pitch \
+        width [expr {1.14 + $nf * $pitch}] height $height finger $finger \
+        middle [expr {$y + $height / 2.0}] \
+        source_y [expr {$source_side eq "top" ? $y + $height : $y}] \
+        alternate [expr {$nf > 1 && $l < 0.26}]]
+
+    # Source bar on the ring side, with via2 down from the rail above it at both ends and
+    # between columns where the pitch leaves room beside the via1s
+    set source_y [dict get $device source_y]
+    set right [expr {$x + [dict get $device width]}]
+    hwire m2 [expr {$x + 0.1}] [expr {$right - 0.1}] $source_y 0.4
+    via2 [expr {$x + 0.2}] $source_y
+    via2 [expr {$right - 0.2}] $source_y
+    if {$pitch >= 0.64} {
+        for {set i 0} {$i < $nf} {incr i} {
+            via2 [expr {$x + 0.57 + ($i + 0.5) * $pitch}] $source_y
+        }
+    }
+    return $device
+}
+
+proc column_x {device i} {
+    return [expr {[dict get $device x] + 0.57 + $i * [dict get $device pitch]}]
+}
+
+proc finger_x {device j} {
+    return [expr {[dict get $device x] + 0.57 + ($j + 0.5) * [dict get $device pitch]}]
+}
+
+proc pad_y {device side} {
+    if {$side eq "bottom"} {
+        return [expr {[dict get $device y] + 0.51}]
+    }
+    return [expr {[dict get $device y] + [dict get $device height] - 0.51}]
+}
+
+# Ties column i to the source bar, or carries it to a drain bar at drain_y.
+proc column {device i {drain_y ""}} {
+    set x [column_x $device $i]
+    set finger [dict get $device finger]
+    set count [expr {max(1, int($finger / 1.2))}]
+    set bottom [expr {[dict get $device middle] - $finger / 2.0}]
+    set ys {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend ys [expr {$bottom + ($k + 0.5) * $finger / $count}]
+        via1 $x [lindex $ys end]
+    }
+    set target [expr {$drain_y eq "" ? [dict get $device source_y] : $drain_y}]
+    if {$drain_y eq ""} {
+        via1 $x $target h
+    }
+    vwire m2 $x [expr {min($target, [lindex $ys 0])}] [expr {max($target, [lindex $ys end])}] 0.26
+}
+
+# Joins the gate pads of the listed fingers, on each side that has them, with metal 1
+# bars that run out to exit_x. Returns the bar heights.
+proc gate {device fingers exit_x} {
+    set rows {}
+    foreach side {bottom top} {
+        set xs {}
+        foreach j $fingers {
+            set at_bottom [expr {![dict get $device alternate] || $j % 2 == 0}]
+            set at_top [expr {![dict get $device alternate] || $j % 2 == 1}]
+            if {($side eq "bottom" && $at_bottom) || ($side eq "top" && $at_top)} {
+                lappend xs [finger_x $device $j]
+            }
+        }
+        if {$xs eq {}} continue
+        set y [pad_y $device $side]
+        set low [expr {min([tcl::mathfunc::min {*}$xs] - 0.16, $exit_x - 0.13)}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.16, $exit_x + 0.13)}]
+        hwire m1 $low $high $y 0.23
+        lappend rows $y
+    }
+    return $rows
+}
+
+# UNIT CAPACITORS
+# The kit's MIM generator brings the bottom plate up to metal 4 on its right side. Core
+# units lose that strip, because the metal 4 row straps of the top plate pass there, and
+# take their bottom plate down to metal 2 instead. Dummies keep it and tie top to bottom.
+
+set mim [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4 l 4}]
+
+load mim_core -force
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $mim
+box 2.2um -2.3um 3.0um 2.3um
+erase via3
+erase m4
+rect m3 2.2 -2.2 2.93 2.2
+
+load mim_dummy -force
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $mim
+rect m4 0.9 -0.7 2.6 0.7
+
+load dac_core -force
+
+# ARRAY
+# Sites are 7.1 x 5.7 um. From a site's lower left corner the capacitor spans 0.2 to 4.2 um
+# each way and the metal 3 plate 0 to 5.86 by 0 to 4.4 um. The pitch keeps every capacitor
+# 1.34 um from the next plate (capm.11).
+
+set pitch_x 7.1
+set pitch_y 5.7
+
+# Weights in the 8 x 8 core, top row first. Every weight but the single units is
+# point-symmetric about the centre, and the single units and the core dummy (x) take the
+# four centre sites. Both 16-unit groups have eight sites and one corner each on the edge
+# of the core.
+set core_map {
+    {m4 n4 m3 m4 n4 n3 m2 n4}
+    {n2 n4 m4 m3 n4 m4 n2 m4}
+    {n3 m2 m3 m4 n1 n3 n4 m3}
+    {m4 n3 m1 m0 x  n4 m4 n4}
+    {n4 m4 n4 n0 mt m1 n3 m4}
+    {m3 n4 n3 n1 m4 m3 m2 n3}
+    {m4 n2 m4 n4 m3 m4 n4 n2}
+    {n4 m2 n3 n4 m4 m3 n4 m4}
+}
+
+# Bottom-plate buses below the array, nearest first, 1 um apart.
+set bus_nets {vss bm4 bm3 bm2 bm1 bm0 bmt bn0 bn1 bn2 bn3 bn4}
+set bus_top -2.5
+foreach net $bus_nets {
+    dict set bus_y $net [expr {$bus_top - [lsearch $bus_nets $net]}]
+}
+set bus_left 8.0
+set bus_right 8.0
+
+proc site_x {column} { global pitch_x; return [expr {$column * $pitch_x}] }
+proc site_y {row} { global pitch_y; return [expr {$row * $pitch_y}] }
+
+for {set row 0} {$row < 10} {incr row} {
+    for {set column 0} {$column < 10} {incr column} {
+        set x [site_x $column]
+        set y [site_y $row]
+        if {$row == 0 || $row == 9 || $column == 0 || $column == 9} {
+            place mim_dummy $x $y
+            continue
+        }
+        set weight [lindex $core_map [expr {8 - $row}] [expr {$column - 1}]]
+        # Feed: via2 beside the capacitor, a stub under the plate to this row's track,
+        # and the track down under the rows below to the net's bus. A dummy's via2
+        # moves off the via3 of its bottom-plate strip.
+        if {$weight eq "x"} {
+            place mim_dummy $x $y
+            set net vss
+            set feed_x [expr {$x + 4.6}]
+        } else {
+            place mim_core $x $y
+            set net b$weight
+            set feed_x [expr {$x + 5.4}]
+        }
+        set track [expr {$x + 5.4 - 0.55 * ($row - 1)}]
+        set feed_y [expr {$y + 2.2}]
+        via2 $feed_x $feed_y
+        hwire m2 $track $feed_x $feed_y 0.3
+        vwire m2 $track [dict get $bus_y $net] $feed_y 0.3
+        via2 $track [dict get $bus_y $net]
+        dict lappend bus_taps $net $track
+    }
+}
+
+# DUMMY RING
+# Metal 3 links join the ring on vss. The link between the two lower-left dummies is left
+# out, so that no vss metal runs under the top-plate spine.
+for {set i 0} {$i < 9} {incr i} {
+    foreach row {0 9} {
+        if {$row == 0 && $i == 0} continue
+        rect m3 [expr {[site_x $i] + 5.8}] [expr {[site_y $row] + 1.2}] \
+            [expr {[site_x [expr {$i + 1}]] + 0.06}] [expr {[site_y $row] + 3.2}]
+    }
+    foreach column {0 9} {
+        rect m3 [expr {[site_x $column] + 1.0}] [expr {[site_y $i] + 4.34}] \
+            [expr {[site_x $column] + 3.0}] [expr {[site_y [expr {$i + 1}]] + 0.06}]
+    }
+}
+set ring_tap [expr {[site_x 9] + 4.6}]
+via2 $ring_tap 2.2
+vwire m2 $ring_tap [dict get $bus_y vss] 2.2 0.3
+via2 $ring_tap [dict get $bus_y vss]
+dict lappend bus_taps vss $ring_tap
+
+# TOP PLATE
+# Metal 4 straps along each core row, tied by a spine in the gap on either side of the
+# core. The straps and spines stay over plates and gaps, never over the metal 2 feeds.
+set spine_left [expr {[site_x 0] + 6.27}]
+set spine_right [expr {[site_x 8] + 5.2 + 0.8}]
+set strap_bottom [expr {[site_y 1] + 1.7}]
+set strap_top [expr {[site_y 8] + 2.7}]
+for {set row 1} {$row < 9} {incr row} {
+    set y [expr {[site_y $row] + 2.2}]
+    set dummy [lsearch [lindex $core_map [expr {8 - $row}]] x]
+    if {$dummy < 0} {
+        hwire m4 $spine_left [expr {$spine_right + 0.8}] $y 1.0
+    } else {
+        set column [expr {$dummy + 1}]
+        hwire m4 $spine_left [expr {[site_x $column] - 0.3}] $y 1.0
+        hwire m4 [expr {[site_x $column] + 6.3}] [expr {$spine_right + 0.8}] $y 1.0
+    }
+}
+rect m4 $spine_right $strap_bottom [expr {$spine_right + 0.8}] $strap_top
+rect m4 $spine_left -20 [expr {$spine_left + 0.8}] $strap_top
+pin top m4 [expr {$spine_left + 0.4}] [expr {$strap_top - 1.0}]
+
+# BOTTOM-PLATE DRIVERS
+# One column per plate, input at the bottom: the NAND with held, two tapered inverters on
+# vdda and the output inverter on vref_drv, each stage an NMOS under a PMOS with the
+# shared drain bar between them. Gates leave on metal 1 to the right of the column, and
+# each stage's output climbs on metal 2 beside that to the next stage. held comes in on
+# the left, and the plate leaves on the left to its bus. Widths are those of the
+# schematic, folded into fingers of at most 2.5 um (4 um at the output).
+
+# plate, then NAND NMOS and PMOS finger width, taper N P, drive N P, output N P
+set chains {
+    {m4 2    1.5  2    4.5  10   20   16 64}
+    {n4 2    1.5  2    4.5  10   20   16 64}
+    {m3 1.5  1    1    2.5  5    10   8  32}
+    {n3 1.5  1    1    2.5  5    10   8  32}
+    {m2 1    0.84 0.64 1.26 2.5  5    4  16}
+    {n2 1    0.84 0.64 1.26 2.5  5    4  16}
+    {m1 0.84 0.84 0.42 0.84 1.26 2.5  2  8}
+    {n1 0.84 0.84 0.42 0.84 1.26 2.5  2  8}
+    {m0 0.84 0.84 0.42 0.84 0.64 1.26 1  4}
+    {mt 0.84 0.84 0.42 0.84 0.64 1.26 1  4}
+    {n0 0.84 0.84 0.42 0.84 0.64 1.26 1  4}
+}
+
+proc fingers {w limit} {
+    return [expr {max(1, int(ceil($w / $limit - 1e-9)))}]
+}
+
+# Each stage as {NMOS type w l nf} {PMOS type w l nf}
+proc stages {sizes} {
+    lassign $sizes plate nand_n nand_p taper_n taper_p drive_n drive_p out_n out_p
+    set result [list [list [list nfet_01v8 [expr {2 * $nand_n}] 0.15 2] \
+                          [list pfet_01v8 [expr {2 * $nand_p}] 0.15 2]]]
+    foreach {n p} [list $taper_n $taper_p $drive_n $drive_p] {
+        lappend result [list [list nfet_01v8 $n 0.15 [fingers $n 2.5]] \
+                            [list pfet_01v8 $p 0.15 [fingers $p 2.5]]]
+    }
+    lappend result [list [list nfet_01v8 $out_n 0.15 [fingers $out_n 4]] \
+                        [list pfet_01v8_lvt $out_p 0.35 [fingers $out_p 4]]]
+    return $result
+}
+
+proc device_width {spec} {
+    lassign $spec type w l nf
+    set half [expr {ceil(($nf > 1 ? max($l, 0.185) : $l) / 0.01 - 1e-9) * 0.005}]
+    return [expr {1.14 + $nf * 2 * ($half + 0.145)}]
+}
+
+proc device_height {spec} {
+    lassign $spec type w l nf
+    return [expr {$w / double($nf) + ([string match n* $type] ? 1.57 : 1.66)}]
+}
+
+# Stage rows, shared by every column so that the rails run straight across
+set stage_gap 1.4
+set row_gap 1.6
+set bank_top -16.0
+set heights {}
+for {set s 3} {$s >= 0} {incr s -1} {
+    set n_height 0
+    set p_height 0
+    foreach sizes $chains {
+        lassign [lindex [stages $sizes] $s] n p
+        set n_height [expr {max($n_height, [device_height $n])}]
+        set p_height [expr {max($p_height, [device_height $p])}]
+    }
+    dict set rail_p $s [expr {$s == 3 ? $bank_top : [dict get $rail_n [expr {$s + 1}]] - $row_gap}]
+    dict set rail_n $s [expr {[dict get $rail_p $s] - $p_height - $stage_gap - $n_height}]
+}
+set nand_n_top [expr {[dict get $rail_n 0] + 1.57 + 2 * 0}]
+set held_y [expr {([dict get $rail_n 0] + [dict get $rail_p 0]) / 2.0}]
+set bank_bottom [expr {[dict get $rail_n 0] - 1.5}]
+
+# A riser must clear the array's feeds and the top-plate spine on its way to the bus.
+proc riser_clear {x} {
+    global spine_left ring_tap
+    if {$x > $spine_left - 0.6 && $x < $spine_left + 1.4} { return 0 }
+    if {abs($x - $ring_tap) < 0.6} { return 0 }
+    for {set column 1} {$column < 9} {incr column} {
+        for {set row 1} {$row < 9} {incr row} {
+            if {abs($x - ([site_x $column] + 5.4 - 0.55 * ($row - 1))) < 0.6} { return 0 }
+        }
+    }
+    return 1
+}
+
+set x0 [expr {$spine_left + 2.0}]
+set bank_left [expr {$x0 - 1.5}]
+foreach sizes $chains {
+    set plate [lindex $sizes 0]
+    set spec [stages $sizes]
+    while {![riser_clear [expr {$x0 - 0.45}]]} {
+        set x0 [expr {$x0 + 0.1}]
+    }
+    set width 0
+    foreach stage $spec {
+        foreach device $stage {
+            set width [expr {max($width, [device_width $device])}]
+        }
+    }
+    set gate_x [expr {$x0 + $width + 0.45}]
+    set rise_x [expr {$x0 + $width + 0.95}]
+    set left_x [expr {$x0 - 0.45}]
+
+    for {set s 0} {$s < 4} {incr s} {
+        lassign [lindex $spec $s] n_spec p_spec
+        lassign $n_spec n_type n_w n_l n_nf
+        lassign $p_spec p_type p_w p_l p_nf
+        set n [mos $n_type $n_w $n_l $n_nf $x0 [dict get $rail_n $s] bottom]
+        set p [mos $p_type $p_w $p_l $p_nf $x0 \
+            [expr {[dict get $rail_p $s] - [device_height $p_spec]}] top]
+        set drain_y [expr {([dict get $n y] + [dict get $n height] + [dict get $p y]) / 2.0}]
+
+        if {$s == 0} {
+            # NAND: NMOS held then the control in series from vss, PMOS side by side
+            column $n 0
+            column $n 2 $drain_y
+            column $p 0
+            column $p 2
+            column $p 1 $drain_y
+            set drains [list [column_x $n 2] [column_x $p 1]]
+            set held_rows [concat [gate $n 0 $left_x] [gate $p 0 $left_x]]
+            set control_rows [concat [gate $n 1 $gate_x] [gate $p 1 $gate_x]]
+            vwire m1 $left_x [expr {[tcl::mathfunc::min {*}$held_rows] - 0.115}] \
+                [expr {[tcl::mathfunc::max {*}$held_rows] + 0.115}] 0.26
+            via1 $left_x [expr {$held_y - 0.35}]
+            vwire m2 $left_x [expr {$held_y - 0.35}] $held_y 0.26
+            via2 $left_x $held_y
+            set port_y [expr {$bank_bottom + 0.5}]
+            vwire m1 $gate_x $port_y [expr {[tcl::mathfunc::max {*}$control_rows] + 0.115}] 0.26
+            via1 $gate_x $port_y
+            pin c$plate m2 $gate_x $port_y
+        } else {
+            set drains {}
+            foreach device [list $n $p] {
+                for {set i 0} {$i <= [dict get $device nf]} {incr i} {
+                    if {$i % 2 == 0} {
+                        column $device $i
+                    } else {
+                        column $device $i $drain_y
+                        lappend drains [column_x $device $i]
+                    }
+                }
+            }
+            set fingers_n {}
+            for {set j 0} {$j < [dict get $n nf]} {incr j} { lappend fingers_n $j }
+            set fingers_p {}
+            for {set j 0} {$j < [dict get $p nf]} {incr j} { lappend fingers_p $j }
+            set rows [concat [gate $n $fingers_n $gate_x] [gate $p $fingers_p $gate_x]]
+
+            # Input from the stage below, jogging onto the gate line between the rows
+            set jog_y [expr {([dict get $rail_p [expr {$s - 1}]] + [dict get $rail_n $s]) / 2.0}]
+            vwire m2 $rise_x $previous_drain_y $jog_y 0.26
+            via1 $rise_x $jog_y
+            hwire m1 $gate_x $rise_x $jog_y 0.26
+            vwire m1 $gate_x [expr {$jog_y - 0.13}] [expr {[tcl::mathfunc::max {*}$rows] + 0.115}] 0.26
+        }
+
+        if {$s < 3} {
+            hwire m2 [expr {[tcl::mathfunc::min {*}$drains] - 0.13}] [expr {$rise_x + 0.13}] $drain_y 0.3
+        } else {
+            hwire m2 [expr {$left_x - 0.13}] [expr {[tcl::mathfunc::max {*}$drains] + 0.13}] $drain_y 0.3
+            vwire m2 $left_x $drain_y [dict get $bus_y b$plate] 0.26
+            via2 $left_x [dict get $bus_y b$plate]
+            dict lappend bus_taps b$plate $left_x
+        }
+        set previous_drain_y $drain_y
+    }
+    set x0 [expr {$x0 + $width + 2.2}]
+}
+set bank_right [expr {$x0 - 0.7}]
+
+# RAILS
+# Metal 3 along every source side, joined at the right end of the bank by metal 2 straps.
+set strap_vss [expr {$bank_right + 0.6}]
+set strap_vdda [expr {$bank_right + 1.8}]
+set rail_left [expr {$bank_left - 0.5}]
+proc rail {y strap} {
+    global rail_left
+    hwire m3 $rail_left [expr {$strap + 0.5}] $y 0.6
+    foreach dx {-0.25 0.25} {
+        via2 [expr {$strap + $dx}] $y
+    }
+}
+for {set s 0} {$s < 4} {incr s} {
+    rail [dict get $rail_n $s] $strap_vss
+}
+for {set s 0} {$s < 3} {incr s} {
+    rail [dict get $rail_p $s] $strap_vdda
+}
+vwire m2 $strap_vss [expr {[dict get $rail_n 0] - 0.3}] [dict get $bus_y vss] 1.0
+vwire m2 $strap_vdda [expr {[dict get $rail_n 0] - 0.3}] [expr {[dict get $rail_p 2] + 0.3}] 1.0
+via2 $strap_vss [dict get $bus_y vss]
+dict lappend bus_taps vss $strap_vss
+hwire m3 $rail_left [expr {$bank_right}] [dict get $rail_p 3] 0.6
+hwire m3 $rail_left [expr {$bank_right}] $held_y 0.6
+pin vss m3 [expr {$rail_left + 0.5}] [dict get $rail_n 0]
+pin vdda m3 [expr {$rail_left + 0.5}] [dict get $rail_p 0]
+pin vref m3 [expr {$rail_left + 0.5}] [dict get $rail_p 3]
+pin held m3 [expr {$rail_left + 0.5}] $held_y
+
+# BUSES
+foreach net $bus_nets {
+    set taps [lsort -real [dict get $bus_taps $net]]
+    hwire m3 [expr {[lindex $taps 0] - 0.3}] [expr {[lindex $taps end] + 0.3}] [dict get $bus_y $net] 0.5
+}
+
+# OUTPUT
+select top cell
+puts "dac_core bounding box (um): [box values]"
+gds write $output
+quit -noprompt
