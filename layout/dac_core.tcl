@@ -68,7 +68,7 @@ proc pin {name layer x y} {
 
 set generated [dict create]
 
-proc mos {type w l nf x y source_side} {
+proc mos {type w l nf x y source_side {rail 1}} {
     global generated
     set key [list $type $w $l $nf $source_side]
     if {![dict exists $generated $key]} {
@@ -95,6 +95,9 @@ proc mos {type w l nf x y source_side} {
     set source_y [dict get $device source_y]
     set right [expr {$x + [dict get $device width]}]
     hwire m2 [expr {$x + 0.1}] [expr {$right - 0.1}] $source_y 0.4
+    if {!$rail} {
+        return $device
+    }
     via2 [expr {$x + 0.2}] $source_y
     via2 [expr {$right - 0.2}] $source_y
     if {$pitch >= 0.64} {
@@ -462,20 +465,51 @@ foreach sizes $chains {
 }
 set bank_right [expr {$x0 - 0.7}]
 
+# REFERENCE DECOUPLING
+# 1600 um of 2 um gate in eight devices of twenty 10 um fingers, stacked right of the
+# bank. Sources and bodies go left to a metal 2 vss strap, gates right to a metal 3
+# strap that meets the vref_drv rail.
+set decap_x [expr {$bank_right + 4.0}]
+set decap_vss [expr {$decap_x - 0.8}]
+set decap_y [expr {$bank_bottom + 0.5}]
+for {set k 0} {$k < 8} {incr k} {
+    set device [mos nfet_01v8 200 2 20 $decap_x $decap_y bottom 0]
+    for {set i 0} {$i <= 20} {incr i} {
+        column $device $i
+    }
+    hwire m2 [expr {$decap_vss - 0.5}] [expr {$decap_x + 0.3}] [dict get $device source_y] 0.4
+    set fingers {}
+    for {set j 0} {$j < 20} {incr j} { lappend fingers $j }
+    set decap_gate [expr {$decap_x + [dict get $device width] + 0.45}]
+    set rows [gate $device $fingers $decap_gate]
+    vwire m1 $decap_gate [expr {[lindex $rows 0] - 0.115}] [expr {[lindex $rows end] + 0.115}] 0.26
+    set middle [dict get $device middle]
+    via1 $decap_gate [expr {$middle - 0.35}]
+    vwire m2 $decap_gate [expr {$middle - 0.35}] $middle 0.26
+    via2 $decap_gate $middle
+    set decap_top [expr {$decap_y + [dict get $device height]}]
+    set decap_y [expr {$decap_top + 2.0}]
+}
+vwire m2 $decap_vss [expr {$bank_bottom + 0.3}] $decap_top 1.0
+vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] $decap_top 1.0
+
 # RAILS
 # Metal 3 along every source side, joined at the right end of the bank by metal 2 straps.
 set strap_vss [expr {$bank_right + 0.6}]
 set strap_vdda [expr {$bank_right + 1.8}]
 set rail_left [expr {$bank_left - 0.5}]
-proc rail {y strap} {
+proc rail {y strap {right ""}} {
     global rail_left
-    hwire m3 $rail_left [expr {$strap + 0.5}] $y 0.6
+    hwire m3 $rail_left [expr {$right eq "" ? $strap + 0.5 : $right}] $y 0.6
     foreach dx {-0.25 0.25} {
         via2 [expr {$strap + $dx}] $y
     }
 }
 for {set s 0} {$s < 4} {incr s} {
-    rail [dict get $rail_n $s] $strap_vss
+    rail [dict get $rail_n $s] $strap_vss [expr {$decap_vss + 0.5}]
+    foreach dx {-0.25 0.25} {
+        via2 [expr {$decap_vss + $dx}] [dict get $rail_n $s]
+    }
 }
 for {set s 0} {$s < 3} {incr s} {
     rail [dict get $rail_p $s] $strap_vdda
@@ -484,7 +518,7 @@ vwire m2 $strap_vss [expr {[dict get $rail_n 0] - 0.3}] [dict get $bus_y vss] 1.
 vwire m2 $strap_vdda [expr {[dict get $rail_n 0] - 0.3}] [expr {[dict get $rail_p 2] + 0.3}] 1.0
 via2 $strap_vss [dict get $bus_y vss]
 dict lappend bus_taps vss $strap_vss
-hwire m3 $rail_left [expr {$bank_right}] [dict get $rail_p 3] 0.6
+hwire m3 $rail_left [expr {$decap_gate + 0.5}] [dict get $rail_p 3] 0.6
 hwire m3 $rail_left [expr {$bank_right}] $held_y 0.6
 pin vss m3 [expr {$rail_left + 0.5}] [dict get $rail_n 0]
 pin vdda m3 [expr {$rail_left + 0.5}] [dict get $rail_p 0]
@@ -499,6 +533,7 @@ foreach net $bus_nets {
 
 # OUTPUT
 select top cell
-puts "dac_core bounding box (um): [box values]"
+set area [lmap value [box values] {expr {$value * 0.005}}]
+puts "dac_core bounding box (um): $area"
 gds write $output
 quit -noprompt
