@@ -35,8 +35,9 @@ proc via1 {x y {along v}} {
     }
 }
 
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+proc via2 {x y {along ""}} {
+    set dx [expr {$along eq "v" ? 0.14 : 0.19}]
+    rect m2 [expr {$x - $dx}] [expr {$y - 0.19}] [expr {$x + $dx}] [expr {$y + 0.19}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
@@ -44,6 +45,7 @@ proc via2 {x y} {
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
 proc place {cell x y} {
@@ -95,11 +97,16 @@ proc mos {type w l nf x y source_side {rail 1}} {
     set source_y [dict get $device source_y]
     set right [expr {$x + [dict get $device width]}]
     hwire m2 [expr {$x + 0.1}] [expr {$right - 0.1}] $source_y 0.4
+    hwire m1 [expr {$x + 0.025}] [expr {$right - 0.025}] $source_y 0.32
+    foreach end [list [expr {$x + 0.2}] [expr {$right - 0.2}]] {
+        via1 $end $source_y h
+        if {$rail} {
+            via2 $end $source_y
+        }
+    }
     if {!$rail} {
         return $device
     }
-    via2 [expr {$x + 0.2}] $source_y
-    via2 [expr {$right - 0.2}] $source_y
     if {$pitch >= 0.64} {
         for {set i 0} {$i < $nf} {incr i} {
             via2 [expr {$x + 0.57 + ($i + 0.5) * $pitch}] $source_y
@@ -291,8 +298,6 @@ for {set row 1} {$row < 9} {incr row} {
     }
 }
 rect m4 $spine_right $strap_bottom [expr {$spine_right + 0.8}] $strap_top
-rect m4 $spine_left -20 [expr {$spine_left + 0.8}] $strap_top
-pin top m4 [expr {$spine_left + 0.4}] [expr {$strap_top - 1.0}]
 
 # BOTTOM-PLATE DRIVERS
 # One column per plate, input at the bottom: the NAND with held, two tapered inverters on
@@ -493,14 +498,230 @@ for {set k 0} {$k < 8} {incr k} {
 vwire m2 $decap_vss [expr {$bank_bottom + 0.3}] $decap_top 1.0
 vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] $decap_top 1.0
 
+# SAMPLING SWITCH
+# The devices of the schematic, in rows of single devices with every source side at the
+# bottom: NMOS on the vss rail, PMOS 1.2 um higher on the vdda rail. Each other terminal
+# climbs on metal 2 into the channel above its row, where every net has a metal 3 track.
+# Nets used in more than one row pass between channels on metal 2 to the left of the
+# rows. The top plate is a metal 4 bar at the foot of its channel that runs to the spine.
+
+# name type w l nf drain gate source body
+set switch_devices {
+    xarm_n        nfet_01v8     0.42 0.15 1 arm_b         arm_open      vss           vss
+    xarm_p        pfet_01v8     0.84 0.15 1 arm_b         arm_open      vdda          vdda
+    xopen_ns      nfet_01v8     2.5  0.15 1 open_request  samp          open_n1       vss
+    xopen_na      nfet_01v8     2.5  0.15 1 open_n1       arm_b         vss           vss
+    xopen_nc      nfet_01v8     2.5  0.15 1 open_n1       clk           vss           vss
+    xopen_ps      pfet_01v8     2    0.15 1 open_request  samp          vdda          vdda
+    xopen_pa      pfet_01v8     8    0.15 4 open_p1       arm_b         vdda          vdda
+    xopen_pc      pfet_01v8     8    0.15 4 open_request  clk           open_p1       vdda
+    xgate_n_no    nfet_01v8     3    0.15 2 gate_n        open_request  vss           vss
+    xgate_n_nh    nfet_01v8     3    0.15 2 gate_n        held          vss           vss
+    xgate_n_ph    pfet_01v8     4    0.15 2 gate_n_p1     held          vdda          vdda
+    xgate_n_po    pfet_01v8     4    0.15 2 gate_n        open_request  gate_n_p1     vdda
+    xgate_p_n     nfet_01v8     2    0.15 1 gate_p        gate_n        vss           vss
+    xgate_p_p     pfet_01v8     6    0.15 3 gate_p        gate_n        vdda          vdda
+    xdummy_gate_n nfet_01v8     1    0.15 1 dummy_gate_p  gate_p        vss           vss
+    xdummy_gate_p pfet_01v8     2    0.15 1 dummy_gate_p  gate_p        vdda          vdda
+    xsense_n      nfet_01v8     1    0.15 1 gate_n_b      gate_n        vss           vss
+    xsense_p      pfet_01v8     1    0.15 1 gate_n_b      gate_n        vdda          vdda
+    xheld_n1      nfet_01v8     3    0.15 2 held_b        gate_n_b      held_n1       vss
+    xheld_n2      nfet_01v8     3    0.15 2 held_n1       gate_p        held_n2       vss
+    xheld_n3      nfet_01v8     3    0.15 2 held_n2       open_request  vss           vss
+    xheld_p1      pfet_01v8     1    0.15 1 held_b        gate_n_b      vdda          vdda
+    xheld_p2      pfet_01v8     1    0.15 1 held_b        gate_p        vdda          vdda
+    xheld_p3      pfet_01v8     3    0.15 2 held_b        open_request  vdda          vdda
+    xheld_out_n   nfet_01v8     2    0.15 1 held          held_b        vss           vss
+    xheld_out_p   pfet_01v8     6    0.15 3 held          held_b        vdda          vdda
+    xswitch_n     nfet_01v8_lvt 7    0.15 2 top           gate_n        vin           vss
+    xswitch_p     pfet_01v8_lvt 4.5  0.35 2 top           gate_p        vin           vdda
+    xdummy_n      nfet_01v8_lvt 3.5  0.15 1 top           gate_p        top           vss
+    xdummy_p      pfet_01v8_lvt 2.25 0.35 1 top           dummy_gate_p  top           vdda
+}
+set switch_rows {
+    {xheld_out_n xheld_out_p xheld_n1 xheld_n2 xheld_n3 xheld_p1 xheld_p2 xheld_p3 xsense_n xsense_p}
+    {xarm_n xarm_p xopen_ns xopen_na xopen_nc xopen_ps xopen_pa xopen_pc xgate_n_no xgate_n_nh}
+    {xgate_n_ph xgate_n_po xgate_p_n xgate_p_p xdummy_gate_n xdummy_gate_p xswitch_n xswitch_p xdummy_n xdummy_p}
+}
+set switch_ports {vin clk samp arm_open arm_close held}
+
+foreach {name type w l nf drain gate source body} $switch_devices {
+    dict set switch $name [list $type $w $l $nf $drain $gate $source $body]
+}
+
+# Nets that need metal 2 between channels, each with its own line left of the rows
+set row_nets {}
+foreach row $switch_rows {
+    set nets {}
+    foreach name $row {
+        lassign [dict get $switch $name] type w l nf drain gate source body
+        foreach net [list $drain $gate $source] {
+            if {$net ni {vss vdda} && $net ni $nets} { lappend nets $net }
+        }
+    }
+    lappend row_nets $nets
+}
+set through {}
+foreach nets $row_nets {
+    foreach net $nets {
+        set count 0
+        foreach other $row_nets { if {$net in $other} { incr count } }
+        if {$count > 1 && $net ni $through} { lappend through $net }
+    }
+}
+
+set switch_width 0
+foreach row $switch_rows {
+    set x 0
+    foreach name $row {
+        lassign [dict get $switch $name] type w l nf
+        set x [expr {$x + [device_width [list $type $w $l $nf]] + 1.9}]
+    }
+    set switch_width [expr {max($switch_width, $x)}]
+}
+set switch_right [expr {$spine_left - 1.5}]
+set switch_left [expr {$switch_right - $switch_width}]
+set through_x {}
+foreach net $through {
+    dict set through_x $net [expr {$switch_left - 1.0 - 0.7 * [lsearch $through $net]}]
+}
+
+set y [dict get $rail_n 0]
+set switch_rails {}
+foreach row $switch_rows nets $row_nets {
+    set x $switch_left
+    set taps {}
+    set row_top $y
+    foreach name $row {
+        lassign [dict get $switch $name] type w l nf drain gate source body
+        set spec [list $type $w $l $nf]
+        set rail [expr {[string match n* $type] ? "vss" : "vdda"}]
+        set device [mos $type $w $l $nf $x [expr {$rail eq "vss" ? $y : $y + 1.2}] bottom]
+        set top_y [expr {[dict get $device y] + [dict get $device height]}]
+        set row_top [expr {max($row_top, $top_y)}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set net [expr {$i % 2 == 0 ? $source : $drain}]
+            if {$net eq $rail} {
+                column $device $i
+            } else {
+                lappend taps [list $net column $device $i]
+            }
+        }
+        set fingers {}
+        for {set j 0} {$j < $nf} {incr j} { lappend fingers $j }
+        set gate_x [expr {$x + [dict get $device width] + 0.45}]
+        set rows [gate $device $fingers $gate_x]
+        set via_y [expr {$top_y + 0.55}]
+        vwire m1 $gate_x [expr {[tcl::mathfunc::min {*}$rows] - 0.115}] [expr {$via_y + 0.16}] 0.26
+        via1 $gate_x $via_y
+        lappend taps [list $gate gate $gate_x $via_y]
+        set x [expr {$x + [dict get $device width] + 1.9}]
+    }
+    hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 0.8}] $y 0.6
+    hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 1.5}] [expr {$y + 1.2}] 0.6
+    lappend switch_rails $y [expr {$y + 1.2}]
+
+    # Channel: the top-plate bar first, then one track per net
+    set track_y [expr {$row_top + 1.3}]
+    set tracks {}
+    if {"top" in $nets} {
+        dict set tracks top $track_y
+        set track_y [expr {$track_y + 0.9}]
+    }
+    foreach net $nets {
+        if {$net ne "top"} {
+            dict set tracks $net $track_y
+            set track_y [expr {$track_y + 0.7}]
+        }
+    }
+    set span {}
+    foreach tap $taps {
+        set net [lindex $tap 0]
+        set target [dict get $tracks $net]
+        if {[lindex $tap 1] eq "column"} {
+            lassign $tap net kind device i
+            column $device $i $target
+            set tap_x [column_x $device $i]
+        } else {
+            lassign $tap net kind tap_x from_y
+            vwire m2 $tap_x $from_y $target 0.26
+        }
+        via2 $tap_x $target v
+        if {$net eq "top"} {
+            via3 $tap_x $target
+        }
+        dict lappend span $net $tap_x
+    }
+    dict for {net xs} $span {
+        set target [dict get $tracks $net]
+        if {$net in $through} {
+            lappend xs [dict get $through_x $net]
+            via2 [dict get $through_x $net] $target
+            dict lappend through_rows $net $target
+        }
+        if {$net eq "top"} {
+            hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$spine_left + 0.8}] $target 0.6
+            hwire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $target 0.38
+            set top_bar $target
+        } else {
+            hwire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $target 0.3
+            dict set net_track $net [list [tcl::mathfunc::min {*}$xs] $target]
+        }
+    }
+    set y [expr {$track_y + 1.5}]
+}
+set switch_top $y
+dict for {net ys} $through_rows {
+    vwire m2 [dict get $through_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.26
+}
+foreach net $switch_ports {
+    if {[dict exists $net_track $net]} {
+        lassign [dict get $net_track $net] tap_x track_y
+        pin $net m3 [expr {$tap_x - 0.1}] $track_y
+    } else {
+        # A port the switch does not use still gets its labelled stub
+        set stub_y [expr {$switch_top + 0.5}]
+        hwire m3 $switch_left [expr {$switch_left + 1.0}] $stub_y 0.3
+        pin $net m3 [expr {$switch_left + 0.5}] $stub_y
+    }
+}
+
+# Top-plate spine from the array down to the switch
+rect m4 $spine_left [expr {$top_bar - 0.3}] [expr {$spine_left + 0.8}] $strap_top
+pin top m4 [expr {$spine_left + 0.4}] [expr {$strap_top - 1.0}]
+
+# Supplies and held over to the bank
+set join_vss [expr {$switch_right + 0.6}]
+set join_vdda [expr {$switch_right + 1.3}]
+foreach {vss_y vdda_y} $switch_rails {
+    via2 $join_vss $vss_y
+    via2 $join_vdda $vdda_y
+}
+vwire m2 $join_vss [dict get $rail_n 0] [lindex $switch_rails end-1] 0.4
+vwire m2 $join_vdda [lindex $switch_rails 1] [tcl::mathfunc::max [dict get $rail_p 0] [lindex $switch_rails end]] 0.4
+via2 $join_vdda [dict get $rail_p 0]
+lassign [dict get $net_track held] held_tap held_track
+set join_held [expr {$switch_right + 2.0}]
+hwire m3 $held_tap $join_held $held_track 0.3
+via2 $join_held $held_track
+vwire m2 $join_held $held_track $held_y 0.26
+via2 $join_held $held_y
+
 # RAILS
 # Metal 3 along every source side, joined at the right end of the bank by metal 2 straps.
 set strap_vss [expr {$bank_right + 0.6}]
 set strap_vdda [expr {$bank_right + 1.8}]
-set rail_left [expr {$bank_left - 0.5}]
+# The first vss rail runs on into the switch's first row, and the first vdda rail and the
+# held rail reach back to their joins. The others stop short of the spine.
+proc rail_left {y} {
+    global rail_n rail_p held_y switch_right join_vdda join_held spine_left
+    if {$y == [dict get $rail_n 0]} { return $switch_right }
+    if {$y == [dict get $rail_p 0]} { return [expr {$join_vdda - 0.2}] }
+    if {$y == $held_y} { return [expr {$join_held - 0.2}] }
+    return [expr {$spine_left + 1.3}]
+}
 proc rail {y strap {right ""}} {
-    global rail_left
-    hwire m3 $rail_left [expr {$right eq "" ? $strap + 0.5 : $right}] $y 0.6
+    hwire m3 [rail_left $y] [expr {$right eq "" ? $strap + 0.5 : $right}] $y 0.6
     foreach dx {-0.25 0.25} {
         via2 [expr {$strap + $dx}] $y
     }
@@ -518,12 +739,11 @@ vwire m2 $strap_vss [expr {[dict get $rail_n 0] - 0.3}] [dict get $bus_y vss] 1.
 vwire m2 $strap_vdda [expr {[dict get $rail_n 0] - 0.3}] [expr {[dict get $rail_p 2] + 0.3}] 1.0
 via2 $strap_vss [dict get $bus_y vss]
 dict lappend bus_taps vss $strap_vss
-hwire m3 $rail_left [expr {$decap_gate + 0.5}] [dict get $rail_p 3] 0.6
-hwire m3 $rail_left [expr {$bank_right}] $held_y 0.6
-pin vss m3 [expr {$rail_left + 0.5}] [dict get $rail_n 0]
-pin vdda m3 [expr {$rail_left + 0.5}] [dict get $rail_p 0]
-pin vref m3 [expr {$rail_left + 0.5}] [dict get $rail_p 3]
-pin held m3 [expr {$rail_left + 0.5}] $held_y
+hwire m3 [rail_left [dict get $rail_p 3]] [expr {$decap_gate + 0.5}] [dict get $rail_p 3] 0.6
+hwire m3 [rail_left $held_y] [expr {$bank_right}] $held_y 0.6
+pin vss m3 [expr {[rail_left 0] + 0.5}] [dict get $rail_n 0]
+pin vdda m3 [expr {[rail_left 0] + 0.5}] [dict get $rail_p 0]
+pin vref m3 [expr {[rail_left 0] + 0.5}] [dict get $rail_p 3]
 
 # BUSES
 foreach net $bus_nets {
