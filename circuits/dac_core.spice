@@ -5,9 +5,6 @@ xswitch vin top clk samp arm_open arm_close held vdda vss sample_switch
 xarray top bm4 bm3 bm2 bm1 bm0 bmt bn4 bn3 bn2 bn1 bn0 vss split_array
 
 xdrivers cm4 cm3 cm2 cm1 cm0 cmt cn4 cn3 cn2 cn1 cn0 held
-+ bm4 bm3 bm2 bm1 bm0 bmt bn4 bn3 bn2 bn1 bn0 vref_drv vdda vss bp_drivers
-
-* Reference strap estimate, metal 4 from the port to the driver rail, about 40 squares
-rwire_vref vref vref_drv 2
++ bm4 bm3 bm2 bm1 bm0 bmt bn4 bn3 bn2 bn1 bn0 vref vdda vss bp_drivers
 
 .ends dac_core

@@ -91,20 +91,4 @@ xn0_0  top bn0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 8 x 8 core and in the one core site left by the termination. They touch no simulated
 * net, so they are not listed here.
 
-* WIRE LOAD ESTIMATES
-* Bottom plate: metal 2 feed plus the metal 3 plate to substrate, 1.5 fF a unit.
-cwire_bm4 bm4 vss 24f
-cwire_bm3 bm3 vss 12f
-cwire_bm2 bm2 vss 6f
-cwire_bm1 bm1 vss 3f
-cwire_bm0 bm0 vss 1.5f
-cwire_bmt bmt vss 1.5f
-cwire_bn4 bn4 vss 24f
-cwire_bn3 bn3 vss 12f
-cwire_bn2 bn2 vss 6f
-cwire_bn1 bn1 vss 3f
-cwire_bn0 bn0 vss 1.5f
-* Top plate: metal 4 strap over the 8 x 8 core to the switch and preamplifier.
-cwire_top top vss 6f
-
 .ends split_array

@@ -186,6 +186,19 @@ erase via3
 erase m4
 rect m3 2.2 -2.2 2.93 2.2
 
+# The top-plate contact keeps only its middle 2 um, so that its metal 4 stays well inside
+# the bottom plate and sends little fringe field to the substrate.
+foreach band {{1.0 2.0} {-2.0 -1.0}} {
+    box -2.73um [lindex $band 0]um 1.27um [lindex $band 1]um
+    erase mimcc
+    erase m4
+    paint mimcap
+}
+
+# The plate also reaches 0.84 um to the left, to within 0.4 um of its neighbour, so that
+# the top-plate strap crosses the gap over bottom plates rather than over substrate.
+rect m3 -3.77 -2.2 -2.93 2.2
+
 load mim_dummy -force
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $mim
@@ -216,11 +229,11 @@ set core_map {
     {n4 m2 n3 n4 m4 m3 n4 m4}
 }
 
-# Bottom-plate buses below the array, nearest first, 1 um apart.
+# Bottom-plate buses below the array, nearest first, 0.7 um apart.
 set bus_nets {vss bm4 bm3 bm2 bm1 bm0 bmt bn0 bn1 bn2 bn3 bn4}
 set bus_top -2.5
 foreach net $bus_nets {
-    dict set bus_y $net [expr {$bus_top - [lsearch $bus_nets $net]}]
+    dict set bus_y $net [expr {$bus_top - 0.7 * [lsearch $bus_nets $net]}]
 }
 set bus_left 8.0
 set bus_right 8.0
@@ -251,10 +264,10 @@ for {set row 0} {$row < 10} {incr row} {
         }
         set track [expr {$x + 5.4 - 0.55 * ($row - 1)}]
         set feed_y [expr {$y + 2.2}]
-        via2 $feed_x $feed_y
-        hwire m2 $track $feed_x $feed_y 0.3
-        vwire m2 $track [dict get $bus_y $net] $feed_y 0.3
-        via2 $track [dict get $bus_y $net]
+        via2 $feed_x $feed_y v
+        hwire m2 $track $feed_x $feed_y 0.2
+        vwire m2 $track [dict get $bus_y $net] $feed_y 0.2
+        via2 $track [dict get $bus_y $net] v
         dict lappend bus_taps $net $track
     }
 }
@@ -280,24 +293,31 @@ via2 $ring_tap [dict get $bus_y vss]
 dict lappend bus_taps vss $ring_tap
 
 # TOP PLATE
-# Metal 4 straps along each core row, tied by a spine in the gap on either side of the
-# core. The straps and spines stay over plates and gaps, never over the metal 2 feeds.
+# Metal 4 straps along the core rows, each over the whole plate of every unit it passes, and
+# one strap up the middle column over the left part of its units, where no feed runs
+# below. Nothing of the top plate passes over a metal 2 feed. The first row's strap runs
+# out through the gap left of the core and down to the switch. The part of the core
+# dummy's row beyond the dummy is tied to the row below in the same way.
 set spine_left [expr {[site_x 0] + 6.27}]
-set spine_right [expr {[site_x 8] + 5.2 + 0.8}]
-set strap_bottom [expr {[site_y 1] + 1.7}]
-set strap_top [expr {[site_y 8] + 2.7}]
+set strap_left [expr {[site_x 1] - 0.84}]
+set strap_right [expr {[site_x 8] + 5.86}]
 for {set row 1} {$row < 9} {incr row} {
     set y [expr {[site_y $row] + 2.2}]
+    set left [expr {$row == 1 ? $spine_left : $strap_left}]
     set dummy [lsearch [lindex $core_map [expr {8 - $row}]] x]
     if {$dummy < 0} {
-        hwire m4 $spine_left [expr {$spine_right + 0.8}] $y 1.0
+        hwire m4 $left $strap_right $y 1.0
     } else {
         set column [expr {$dummy + 1}]
-        hwire m4 $spine_left [expr {[site_x $column] - 0.3}] $y 1.0
-        hwire m4 [expr {[site_x $column] + 6.3}] [expr {$spine_right + 0.8}] $y 1.0
+        hwire m4 $left [expr {[site_x $column] - 1.24}] $y 1.0
+        hwire m4 [expr {[site_x $column] + 6.26}] $strap_right $y 1.0
+        set link [expr {[site_x [expr {$column + 2}]] + 0.85}]
+        vwire m4 $link [expr {$y - [site_y 1]}] $y 0.8
     }
 }
-rect m4 $spine_right $strap_bottom [expr {$spine_right + 0.8}] $strap_top
+set spine_middle [expr {[site_x 4] + 0.85}]
+vwire m4 $spine_middle [expr {[site_y 1] + 1.7}] [expr {[site_y 8] + 2.7}] 0.8
+set exit_top [expr {[site_y 1] + 2.7}]
 
 # BOTTOM-PLATE DRIVERS
 # One column per plate, input at the bottom: the NAND with held, two tapered inverters on
@@ -586,7 +606,19 @@ foreach net $through {
     dict set through_x $net [expr {$switch_left - 1.0 - 0.7 * [lsearch $through $net]}]
 }
 
-set y [dict get $rail_n 0]
+# The rows stack down from just under the array, so the top plate has a short way out.
+set switch_height 0
+foreach row $switch_rows nets $row_nets {
+    set tallest 0
+    foreach name $row {
+        lassign [dict get $switch $name] type w l nf
+        set lift [expr {[string match n* $type] ? 0 : 1.2}]
+        set tallest [expr {max($tallest, $lift + [device_height [list $type $w $l $nf]])}]
+    }
+    set channel [expr {1.3 + 0.7 * [llength $nets] + ("top" in $nets ? 0.2 : 0) + 0.8}]
+    set switch_height [expr {$switch_height + $tallest + $channel}]
+}
+set y [expr {-1.5 - $switch_height}]
 set switch_rails {}
 foreach row $switch_rows nets $row_nets {
     set x $switch_left
@@ -668,7 +700,7 @@ foreach row $switch_rows nets $row_nets {
             dict set net_track $net [list [tcl::mathfunc::min {*}$xs] $target]
         }
     }
-    set y [expr {$track_y + 1.5}]
+    set y [expr {$track_y + 0.8}]
 }
 set switch_top $y
 dict for {net ys} $through_rows {
@@ -686,9 +718,9 @@ foreach net $switch_ports {
     }
 }
 
-# Top-plate spine from the array down to the switch
-rect m4 $spine_left [expr {$top_bar - 0.3}] [expr {$spine_left + 0.8}] $strap_top
-pin top m4 [expr {$spine_left + 0.4}] [expr {$strap_top - 1.0}]
+# Top-plate exit from the array down to the switch
+rect m4 $spine_left [expr {$top_bar - 0.3}] [expr {$spine_left + 0.8}] $exit_top
+pin top m4 [expr {$spine_middle}] [expr {[site_y 4] + 2.2}]
 
 # Supplies and held over to the bank
 set join_vss [expr {$switch_right + 0.6}]
@@ -698,7 +730,8 @@ foreach {vss_y vdda_y} $switch_rails {
     via2 $join_vdda $vdda_y
 }
 vwire m2 $join_vss [dict get $rail_n 0] [lindex $switch_rails end-1] 0.4
-vwire m2 $join_vdda [lindex $switch_rails 1] [tcl::mathfunc::max [dict get $rail_p 0] [lindex $switch_rails end]] 0.4
+vwire m2 $join_vdda [dict get $rail_p 0] [lindex $switch_rails end] 0.4
+via2 $join_vss [dict get $rail_n 0]
 via2 $join_vdda [dict get $rail_p 0]
 lassign [dict get $net_track held] held_tap held_track
 set join_held [expr {$switch_right + 2.0}]
@@ -714,8 +747,8 @@ set strap_vdda [expr {$bank_right + 1.8}]
 # The first vss rail runs on into the switch's first row, and the first vdda rail and the
 # held rail reach back to their joins. The others stop short of the spine.
 proc rail_left {y} {
-    global rail_n rail_p held_y switch_right join_vdda join_held spine_left
-    if {$y == [dict get $rail_n 0]} { return $switch_right }
+    global rail_n rail_p held_y switch_right join_vss join_vdda join_held spine_left
+    if {$y == [dict get $rail_n 0]} { return [expr {$join_vss - 0.2}] }
     if {$y == [dict get $rail_p 0]} { return [expr {$join_vdda - 0.2}] }
     if {$y == $held_y} { return [expr {$join_held - 0.2}] }
     return [expr {$spine_left + 1.3}]
@@ -748,7 +781,7 @@ pin vref m3 [expr {[rail_left 0] + 0.5}] [dict get $rail_p 3]
 # BUSES
 foreach net $bus_nets {
     set taps [lsort -real [dict get $bus_taps $net]]
-    hwire m3 [expr {[lindex $taps 0] - 0.3}] [expr {[lindex $taps end] + 0.3}] [dict get $bus_y $net] 0.5
+    hwire m3 [expr {[lindex $taps 0] - 0.3}] [expr {[lindex $taps end] + 0.3}] [dict get $bus_y $net] 0.4
 }
 
 # OUTPUT
