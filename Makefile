@@ -2,7 +2,7 @@ IVERILOG := iverilog -g2012
 VVP      := vvp
 BUILD    := build
 
-.PHONY: all ctrl synth test-ctrl check signoff test convert plots clean
+.PHONY: all ctrl synth layout layout-plot test-ctrl check signoff test convert plots clean
 
 all: ctrl synth
 
@@ -21,6 +21,18 @@ synth: $(BUILD)/sar_ctrl_synth.v
 $(BUILD)/sar_ctrl_synth.v: rtl/sar_ctrl.sv | $(BUILD)
 	TMPDIR=/tmp yosys -q -p 'read_slang $<; synth -top sar_ctrl; select -assert-none t:$$_DLATCH* t:$$dlatch*; write_verilog -noattr $@'
 
+# DRAWN CORE
+layout: $(BUILD)/dac_core.gds
+
+$(BUILD)/dac_core.gds: layout/dac_core.tcl | $(BUILD)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(BUILD)/dac_core.log 2>&1
+	@grep 'bounding box' $(BUILD)/dac_core.log
+	test -s $@
+
+layout-plot: $(BUILD)/dac_core.gds
+	klayout -zz -r doc/plots/core_layout.py
+
 test-ctrl: $(BUILD)/sar_ctrl_tb
 	$(VVP) -n $<
 
@@ -30,8 +42,9 @@ JOBS ?= 8
 check: all $(BUILD)/sar_ctrl_tb
 	tclsh tests/run_all.tcl
 
-signoff: ctrl
+signoff: ctrl layout
 	signoff run signoff/invar_split.toml -j $(JOBS)
+	signoff run signoff/dac_core.toml -j $(JOBS)
 
 test: check signoff
 

@@ -1,6 +1,6 @@
 # Magic, sky130A: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_core.tcl
 
-set output [expr {[info exists env(DAC_CORE_GDS)] ? $env(DAC_CORE_GDS) : "build/dac_core.gds"}]
+set output build/dac_core.gds
 snap internal
 
 # DRAWING HELPERS
@@ -525,6 +525,18 @@ vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] $decap_top 1.0
 # Nets used in more than one row pass between channels on metal 2 to the left of the
 # rows. The top plate is a metal 4 bar at the foot of its channel that runs to the spine.
 
+# The isolated p-well: the kit's deep n-well with its n-well and n-tap ring, which metal 1
+# ties to the vdda rail on its left side.
+proc isolated_well {left bottom right top vdda_y} {
+    box [grid $left]um [grid $bottom]um [grid $right]um [grid $top]um
+    sky130::deep_nwell_draw
+    set ring [expr {$left - 0.03}]
+    rect mcon [expr {$ring - 0.085}] [expr {$bottom + 0.5}] [expr {$ring + 0.085}] [expr {$top - 0.5}]
+    vwire m1 $ring [expr {$bottom + 0.44}] [expr {$top - 0.44}] 0.29
+    via1 $ring $vdda_y
+    via2 $ring $vdda_y v
+}
+
 # name type w l nf drain gate source body
 set switch_devices {
     xarm_n        nfet_01v8     0.42 0.15 1 arm_b         arm_open      vss           vss
@@ -564,6 +576,7 @@ set switch_rows {
     {xgate_n_ph xgate_n_po xgate_p_n xgate_p_p xdummy_gate_n xdummy_gate_p xswitch_n xswitch_p xdummy_n xdummy_p}
 }
 set switch_ports {vin clk samp arm_open arm_close held}
+set isolated {}
 
 foreach {name type w l nf drain gate source body} $switch_devices {
     dict set switch $name [list $type $w $l $nf $drain $gate $source $body]
@@ -575,7 +588,7 @@ foreach row $switch_rows {
     set nets {}
     foreach name $row {
         lassign [dict get $switch $name] type w l nf drain gate source body
-        foreach net [list $drain $gate $source] {
+        foreach net [list $drain $gate $source $body] {
             if {$net ni {vss vdda} && $net ni $nets} { lappend nets $net }
         }
     }
@@ -596,6 +609,9 @@ foreach row $switch_rows {
     foreach name $row {
         lassign [dict get $switch $name] type w l nf
         set x [expr {$x + [device_width [list $type $w $l $nf]] + 1.9}]
+        if {$name in [list [lindex $isolated 0] [lindex $isolated end]]} {
+            set x [expr {$x + 4.8}]
+        }
     }
     set switch_width [expr {max($switch_width, $x)}]
 }
@@ -628,9 +644,24 @@ foreach row $switch_rows nets $row_nets {
         lassign [dict get $switch $name] type w l nf drain gate source body
         set spec [list $type $w $l $nf]
         set rail [expr {[string match n* $type] ? "vss" : "vdda"}]
-        set device [mos $type $w $l $nf $x [expr {$rail eq "vss" ? $y : $y + 1.2}] bottom]
+        set tied [expr {$body eq $rail}]
+        if {$name eq [lindex $isolated 0]} {
+            set x [expr {$x + 4.8}]
+            set well [list [expr {$x - 1.9}] [expr {$y - 1.9}] $x $y]
+        }
+        set device [mos $type $w $l $nf $x [expr {$rail eq "vss" ? $y : $y + 1.2}] bottom $tied]
         set top_y [expr {[dict get $device y] + [dict get $device height]}]
         set row_top [expr {max($row_top, $top_y)}]
+        if {!$tied} {
+            # A body of its own: the ring's bar runs left to a riser into the channel
+            set riser [expr {$x - 0.45}]
+            hwire m2 [expr {$riser - 0.13}] [expr {$x + 0.3}] [dict get $device source_y] 0.4
+            lappend taps [list $body riser $riser [dict get $device source_y]]
+        }
+        if {$name in $isolated} {
+            lset well 2 [expr {$x + [dict get $device width] + 1.9}]
+            lset well 3 [expr {max([lindex $well 3], $top_y + 1.9)}]
+        }
         for {set i 0} {$i <= $nf} {incr i} {
             set net [expr {$i % 2 == 0 ? $source : $drain}]
             if {$net eq $rail} {
@@ -646,8 +677,12 @@ foreach row $switch_rows nets $row_nets {
         set via_y [expr {$top_y + 0.55}]
         vwire m1 $gate_x [expr {[tcl::mathfunc::min {*}$rows] - 0.115}] [expr {$via_y + 0.16}] 0.26
         via1 $gate_x $via_y
-        lappend taps [list $gate gate $gate_x $via_y]
+        lappend taps [list $gate riser $gate_x $via_y]
         set x [expr {$x + [dict get $device width] + 1.9}]
+        if {$name eq [lindex $isolated end]} {
+            isolated_well {*}$well [expr {$y + 1.2}]
+            set x [expr {$x + 4.8}]
+        }
     }
     hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 0.8}] $y 0.6
     hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 1.5}] [expr {$y + 1.2}] 0.6
