@@ -27,7 +27,7 @@ layout: $(BUILD)/dac_core.gds
 $(BUILD)/dac_core.gds: layout/dac_core.tcl | $(BUILD)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(BUILD)/dac_core.log 2>&1
-	@grep 'bounding box' $(BUILD)/dac_core.log
+	@grep 'dac_core bounding box' $(BUILD)/dac_core.log
 	test -s $@
 
 layout-plot: $(BUILD)/dac_core.gds

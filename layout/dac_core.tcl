@@ -131,13 +131,18 @@ proc pad_y {device side} {
 }
 
 # Ties column i to the source bar, or carries it to a drain bar at drain_y.
-proc column {device i {drain_y ""}} {
+# With end, a single via1 at the top end of the column keeps the metal 2 short.
+proc column {device i {drain_y ""} {end ""}} {
     set x [column_x $device $i]
     set finger [dict get $device finger]
     set count [expr {max(1, int($finger / 1.2))}]
     set bottom [expr {[dict get $device middle] - $finger / 2.0}]
     set ys {}
-    for {set k 0} {$k < $count} {incr k} {
+    if {$end ne ""} {
+        lappend ys [expr {$bottom + $finger - 0.16}]
+        via1 $x [lindex $ys end]
+    }
+    for {set k 0} {$k < $count && $end eq ""} {incr k} {
         lappend ys [expr {$bottom + ($k + 0.5) * $finger / $count}]
         via1 $x [lindex $ys end]
     }
@@ -707,7 +712,7 @@ foreach row $switch_rows nets $row_nets {
         set target [dict get $tracks $net]
         if {[lindex $tap 1] eq "column"} {
             lassign $tap net kind device i
-            column $device $i $target
+            column $device $i $target top
             set tap_x [column_x $device $i]
         } else {
             lassign $tap net kind tap_x from_y
@@ -716,6 +721,7 @@ foreach row $switch_rows nets $row_nets {
         via2 $tap_x $target v
         if {$net eq "top"} {
             via3 $tap_x $target
+            rect m3 [expr {$tap_x - 0.25}] [expr {$target - 0.25}] [expr {$tap_x + 0.25}] [expr {$target + 0.25}]
         }
         dict lappend span $net $tap_x
     }
@@ -727,8 +733,14 @@ foreach row $switch_rows nets $row_nets {
             dict lappend through_rows $net $target
         }
         if {$net eq "top"} {
+            # Metal 3 joins only neighbouring top-plate columns, so none runs over a vin one
             hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$spine_left + 0.8}] $target 0.6
-            hwire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $target 0.38
+            set xs [lsort -real $xs]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a < 0.7} {
+                    hwire m3 $a $b $target 0.5
+                }
+            }
             set top_bar $target
         } else {
             hwire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $target 0.3
@@ -764,8 +776,14 @@ foreach {vss_y vdda_y} $switch_rails {
     via2 $join_vss $vss_y
     via2 $join_vdda $vdda_y
 }
-vwire m2 $join_vss [dict get $rail_n 0] [lindex $switch_rails end-1] 0.4
-vwire m2 $join_vdda [dict get $rail_p 0] [lindex $switch_rails end] 0.4
+set vss_ys [list [dict get $rail_n 0]]
+set vdda_ys [list [dict get $rail_p 0]]
+foreach {vss_y vdda_y} $switch_rails {
+    lappend vss_ys $vss_y
+    lappend vdda_ys $vdda_y
+}
+vwire m2 $join_vss [tcl::mathfunc::min {*}$vss_ys] [tcl::mathfunc::max {*}$vss_ys] 0.4
+vwire m2 $join_vdda [tcl::mathfunc::min {*}$vdda_ys] [tcl::mathfunc::max {*}$vdda_ys] 0.4
 via2 $join_vss [dict get $rail_n 0]
 via2 $join_vdda [dict get $rail_p 0]
 lassign [dict get $net_track held] held_tap held_track
