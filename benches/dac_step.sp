@@ -79,28 +79,45 @@ xpre090 top090 ref090 outp090 outm090 trim_high trim_low trim_low trim_low vdda0
 .tran 5p 24n 0 5p
 
 * SETTLING
-* The band is taken around the top plate 10 ns after cm4 crosses vdd/2. The last sample
-* outside it ends the settling time, which the 5 ps step resolves.
+* The step starts on the later of the drivers' two inputs: the plate control (cm4) and
+* held, which the switch raises only once its bodies are back on their rails. The band is
+* taken around the top plate 10 ns after that edge, and the last sample outside it ends
+* the settling time, which the 5 ps step resolves. held_lag_ns is the worst time by which
+* held trails cm4.
 .control
-save v(cm4) v(top000) v(top045) v(top090)
+save v(cm4) v(held000) v(held045) v(held090) v(top000) v(top045) v(top090)
 run
 meas tran tstep when v(cm4)=$&vhalf rise=1
-let tfinal = tstep + 10n
-meas tran final000 find v(top000) at=$&tfinal
-meas tran final045 find v(top045) at=$&tfinal
-meas tran final090 find v(top090) at=$&tfinal
-let settle_ns_in000 = (vecmax((abs(v(top000) - final000) gt 3.5e-3) * time) - tstep) * 1e9
-let settle_ns_in045 = (vecmax((abs(v(top045) - final045) gt 3.5e-3) * time) - tstep) * 1e9
-let settle_ns_in090 = (vecmax((abs(v(top090) - final090) gt 3.5e-3) * time) - tstep) * 1e9
+meas tran theld000 when v(held000)=$&vhalf rise=1 td=10n
+meas tran theld045 when v(held045)=$&vhalf rise=1 td=10n
+meas tran theld090 when v(held090)=$&vhalf rise=1 td=10n
+let start000 = tstep + (theld000 - tstep) * (theld000 gt tstep)
+let start045 = tstep + (theld045 - tstep) * (theld045 gt tstep)
+let start090 = tstep + (theld090 - tstep) * (theld090 gt tstep)
+let tfinal000 = start000 + 10n
+let tfinal045 = start045 + 10n
+let tfinal090 = start090 + 10n
+meas tran final000 find v(top000) at=$&tfinal000
+meas tran final045 find v(top045) at=$&tfinal045
+meas tran final090 find v(top090) at=$&tfinal090
+let settle_ns_in000 = (vecmax((abs(v(top000) - final000) gt 3.5e-3) * time) - start000) * 1e9
+let settle_ns_in045 = (vecmax((abs(v(top045) - final045) gt 3.5e-3) * time) - start045) * 1e9
+let settle_ns_in090 = (vecmax((abs(v(top090) - final090) gt 3.5e-3) * time) - start090) * 1e9
 let worst = vector(3)
 let worst[0] = settle_ns_in000
 let worst[1] = settle_ns_in045
 let worst[2] = settle_ns_in090
 let settle_ns = vecmax(worst)
+let lag = vector(3)
+let lag[0] = (theld000 - tstep) * 1e9
+let lag[1] = (theld045 - tstep) * 1e9
+let lag[2] = (theld090 - tstep) * 1e9
+let held_lag_ns = vecmax(lag)
 print settle_ns
 print settle_ns_in000
 print settle_ns_in045
 print settle_ns_in090
+print held_lag_ns
 .endc
 
 .end

@@ -1,59 +1,113 @@
 .subckt sample_switch vin top clk samp arm_open arm_close held vdda vss
 
 * TRANSMISSION GATE
-* Sized by the 20 fF top-plate budget, not by tracking. A gate that tracks in 0.8 ns over
-* 0 to 0.9 V at ss_cold (about 14 and 80 um) puts about 190 fF on the top plate.
-* Two fingers each, so the top plate sits on the shared inner diffusion.
-xswitch_n top gate_n vin vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.02 as=2.03 pd=7.58 ps=15.2 ; low Vt leaks 4 nA at ff_hot, 1.35 V across
-xswitch_p top gate_p vin vdda sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=2 ad=0.65 as=1.31 pd=5.08 ps=10.2 ; shortest low-Vt PMOS, carries inputs near 0.9 V
+* NMOS-dominant, for tau near 1 ns at ss_cold with both bodies on vin. A wider gate would
+* take the open switch past 52 fF on the top plate at ff_hot. The NMOS sits in an isolated
+* p-well (body_n, deep n-well on vdda), the PMOS in an n-well of its own (body_p), and the
+* top plate is on the inner diffusions of both.
+xswitch_n top gate_n vin body_n sky130_fd_pr__nfet_01v8_lvt w=29 l=0.15 nf=4 ad=4.21 as=6.31 pd=30.16 ps=45.24 ; 4 x 7.25 um
+xswitch_p top gate_p vin body_p sky130_fd_pr__pfet_01v8_lvt w=9.75 l=0.35 nf=4 ad=1.41 as=2.12 pd=10.91 ps=16.37 ; 4 x 2.44 um, shortest binned low-Vt PMOS
 
-* CHARGE-INJECTION DUMMIES
-* Half width, source and drain on top, gates driven a stage after the main gates so that
-* they take back the charge released once the top plate is already isolated.
-xdummy_n top gate_p top vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 ; half of xswitch_n
-xdummy_p top dummy_gate_p top vdda sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.65 as=0.65 pd=5.08 ps=5.08 ; half of xswitch_p
+* CHARGE-INJECTION DUMMY
+* Half of the NMOS, both diffusions on the top plate, in the plain substrate. In the
+* switched p-well its channel and junction charge followed the body return and moved the
+* pedestal by -5 mV at a 0.9 V input. There is no PMOS dummy: a half-size one is on in
+* hold and adds about 10 fF at ff_hot, and the NMOS dummy alone keeps the pedestal
+* within 1.5 mV.
+xdummy_n top gate_p top vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=0.15 nf=2 ad=2.1 as=4.21 pd=15.08 ps=30.16
 
-* OPEN REQUEST
-* open_request = NOT(samp AND (NOT arm OR clk)), so an armed switch opens on the falling
-* clock edge itself. clk sits next to the output in the PMOS stack because it arrives last.
+* WELL ESTIMATES
+* Plain capacitors until the layout exists: isolated p-well to deep n-well, n-well to substrate
+cwell_n body_n vdda 8f
+cwell_p body_p vss 4f
+
+* BODY SWITCHES
+* Each body joins vin only once the top has come within 0.3 V of vin, so that no
+* top-side junction is forward biased, and is back on its rail after the gate opens and
+* before held lets the DAC move. The NMOS joins sit in the isolated p-well, with no body
+* effect, and the PMOS join in the switch n-well takes body_p down for high inputs. The
+* rail devices sit in the substrate and a vdda n-well.
+xjoin_n body_n join vin body_n sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoin_p body_p join vin body_n sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low inputs
+xjoin_pp body_p join_b vin body_p sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high inputs
+xrail_n body_n rail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds body_n when the plates fall
+xrail_p body_p rail_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CLOSE DECODE
+* open_request = NOT(arm_close AND NOT clk OR samp AND (NOT arm_open OR clk)), so the
+* switch closes on F6 and opens on F0 with no register in either path. The opening edge
+* is the sampling instant, so clk drives it directly through the PMOS next to the output,
+* and the closing edge takes the extra inverter.
+xclk_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclk_p clk_b clk vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xarm_n arm_b arm_open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm_p arm_b arm_open vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-xopen_ns open_request samp open_n1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xopen_na open_n1 arm_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xopen_nc open_n1 clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xopen_ps open_request samp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xopen_pa open_p1 arm_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; series pair, rises in 80 ps at ss_cold
-xopen_pc open_request clk open_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* GATE DRIVE
-* gate_n = NOR(open_request, held). The switch can close only after held has fallen, which
-* makes held a true break-before-make signal in both directions.
-xgate_n_no gate_n open_request vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; opening edge into 25 fF
-xgate_n_nh gate_n held vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_n_ph gate_n_p1 held vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; closing edge, not critical
-xgate_n_po gate_n open_request gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-xgate_p_n gate_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; PMOS gate and NMOS dummy, 30 fF
-
-xdummy_gate_n dummy_gate_p gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_gate_p dummy_gate_p gate_p vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecode_nc open_request clk_b decode_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdecode_na decode_n1 arm_close vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdecode_ns open_request samp decode_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecode_nb decode_n2 arm_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecode_nk decode_n2 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecode_pa decode_p1 arm_close vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdecode_pc decode_p1 clk_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdecode_ps open_request samp decode_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdecode_pb decode_p2 arm_b decode_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdecode_pk open_request clk decode_p2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; opening edge
 
 * HELD
-* held = open_request AND gate_p AND NOT gate_n. The last input to arrive on opening
-* (gate_n_b) is placed next to the output.
-xsense_n gate_n_b gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_p gate_n_b gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held = open_request AND rail. It falls first on closing, and on opening it rises only
+* once both bodies are back on their rails. It drives the eleven held gates of the
+* bottom-plate drivers (about 24 um of gate) and their route.
+xheld_n1 held_b rail held_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xheld_n2 held_n1 open_request vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xheld_pr held_b rail vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheld_po held_b open_request vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; closing edge starts here
+xheld_out_n held held_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xheld_out_p held held_b vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-xheld_n1 held_b gate_n_b held_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
-xheld_n2 held_n1 gate_p held_n2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xheld_n3 held_n2 open_request vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xheld_p1 held_b gate_n_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xheld_p2 held_b gate_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xheld_p3 held_b open_request vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; closing edge starts here
+* GATE DRIVE
+* gate_n = NOR(open_request, held), so the switch closes only after held has fallen.
+xgate_n_no gate_n open_request vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; opening edge into 60 fF
+xgate_n_nh gate_n held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgate_n_po gate_n_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xgate_n_ph gate_n held gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-xheld_out_n held held_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xheld_out_p held held_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; six driver gates and gate_n, 35 fF
+xgate_p_n gate_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; PMOS gate and NMOS dummy, 45 fF
+
+* BODY SEQUENCE
+* The chain holds ready_b high until the gate has been on long enough for the top to come
+* within 0.3 V of vin after a full-range step at ss_cold. ready_b falls back at once when
+* the gate opens. The rails and the joins never overlap: join waits for rail to fall,
+* and rail_b waits for join_b to rise.
+xdelay1_n delay1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay1_p delay1 gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay2_p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay3_n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay3_p delay3 delay2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay4_n delayed delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay4_p delayed delay3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xready_n1 ready_b gate_n ready_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_n2 ready_n1 delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_pg ready_b gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_pd ready_b delayed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* join = NOR(open_request, rail)
+xjoin_no join open_request vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjoin_nr join rail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjoin_pr join_p1 rail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoin_po join open_request join_p1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoin_inv_n join_b join vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjoin_inv_p join_b join vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rail_b = NAND(ready_b, join_b), rail = NOT rail_b
+xrail_b_n1 rail_b join_b rail_b_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrail_b_n2 rail_b_n1 ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrail_b_pj rail_b join_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrail_b_pr rail_b ready_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrail_inv_n rail rail_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrail_inv_p rail rail_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends sample_switch

@@ -80,11 +80,8 @@ xn1_1  top bn1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xn0_0  top bn0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * MAIN TERMINATION
-* Omitted. The top plate already carries about one unit that never switches: the open
-* sampling switch 20.9 fF (small-signal at 0.9 V, worst corner tt), the preamplifier input
-* 8 fF and the wiring 6 fF, 34.9 fF in all. A unit is 29.3 fF at ff_hot, 34.4 fF at tt and
-* 40.2 fF at ss_cold, so that is 1.19, 1.01 and 0.87 units. The smallest MIM (2 x 2 um,
-* 7.5 fF at ff_hot) would push ff_hot to 1.45 units.
+* Omitted. The open sampling switch, the preamplifier input and the drawn top-plate wiring
+* already put more than one unit on the top plate at every corner.
 
 * DUMMY UNITS
 * The drawn array has dummies with both plates on vss in the 36 ring sites around the

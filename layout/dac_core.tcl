@@ -234,11 +234,12 @@ set core_map {
     {n4 m2 n3 n4 m4 m3 n4 m4}
 }
 
-# Bottom-plate buses below the array, nearest first, 0.7 um apart.
+# Bottom-plate buses below the array, nearest first, 1.1 um apart so that neighbours
+# couple little.
 set bus_nets {vss bm4 bm3 bm2 bm1 bm0 bmt bn0 bn1 bn2 bn3 bn4}
 set bus_top -2.5
 foreach net $bus_nets {
-    dict set bus_y $net [expr {$bus_top - 0.7 * [lsearch $bus_nets $net]}]
+    dict set bus_y $net [expr {$bus_top - 1.1 * [lsearch $bus_nets $net]}]
 }
 set bus_left 8.0
 set bus_right 8.0
@@ -270,8 +271,8 @@ for {set row 0} {$row < 10} {incr row} {
         set track [expr {$x + 5.4 - 0.55 * ($row - 1)}]
         set feed_y [expr {$y + 2.2}]
         via2 $feed_x $feed_y v
-        hwire m2 $track $feed_x $feed_y 0.2
-        vwire m2 $track [dict get $bus_y $net] $feed_y 0.2
+        hwire m2 [expr {$track - 0.07}] $feed_x $feed_y 0.14
+        vwire m2 $track [dict get $bus_y $net] [expr {$feed_y + 0.07}] 0.14
         via2 $track [dict get $bus_y $net] v
         dict lappend bus_taps $net $track
     }
@@ -379,7 +380,7 @@ proc device_height {spec} {
 # Stage rows, shared by every column so that the rails run straight across
 set stage_gap 1.4
 set row_gap 1.6
-set bank_top -16.0
+set bank_top [expr {[dict get $bus_y [lindex $bus_nets end]] - 1.9}]
 set heights {}
 for {set s 3} {$s >= 0} {incr s -1} {
     set n_height 0
@@ -544,44 +545,73 @@ proc isolated_well {left bottom right top vdda_y} {
 
 # name type w l nf drain gate source body
 set switch_devices {
-    xarm_n        nfet_01v8     0.42 0.15 1 arm_b         arm_open      vss           vss
-    xarm_p        pfet_01v8     0.84 0.15 1 arm_b         arm_open      vdda          vdda
-    xopen_ns      nfet_01v8     2.5  0.15 1 open_request  samp          open_n1       vss
-    xopen_na      nfet_01v8     2.5  0.15 1 open_n1       arm_b         vss           vss
-    xopen_nc      nfet_01v8     2.5  0.15 1 open_n1       clk           vss           vss
-    xopen_ps      pfet_01v8     2    0.15 1 open_request  samp          vdda          vdda
-    xopen_pa      pfet_01v8     8    0.15 4 open_p1       arm_b         vdda          vdda
-    xopen_pc      pfet_01v8     8    0.15 4 open_request  clk           open_p1       vdda
-    xgate_n_no    nfet_01v8     3    0.15 2 gate_n        open_request  vss           vss
-    xgate_n_nh    nfet_01v8     3    0.15 2 gate_n        held          vss           vss
-    xgate_n_ph    pfet_01v8     4    0.15 2 gate_n_p1     held          vdda          vdda
-    xgate_n_po    pfet_01v8     4    0.15 2 gate_n        open_request  gate_n_p1     vdda
-    xgate_p_n     nfet_01v8     2    0.15 1 gate_p        gate_n        vss           vss
-    xgate_p_p     pfet_01v8     6    0.15 3 gate_p        gate_n        vdda          vdda
-    xdummy_gate_n nfet_01v8     1    0.15 1 dummy_gate_p  gate_p        vss           vss
-    xdummy_gate_p pfet_01v8     2    0.15 1 dummy_gate_p  gate_p        vdda          vdda
-    xsense_n      nfet_01v8     1    0.15 1 gate_n_b      gate_n        vss           vss
-    xsense_p      pfet_01v8     1    0.15 1 gate_n_b      gate_n        vdda          vdda
-    xheld_n1      nfet_01v8     3    0.15 2 held_b        gate_n_b      held_n1       vss
-    xheld_n2      nfet_01v8     3    0.15 2 held_n1       gate_p        held_n2       vss
-    xheld_n3      nfet_01v8     3    0.15 2 held_n2       open_request  vss           vss
-    xheld_p1      pfet_01v8     1    0.15 1 held_b        gate_n_b      vdda          vdda
-    xheld_p2      pfet_01v8     1    0.15 1 held_b        gate_p        vdda          vdda
-    xheld_p3      pfet_01v8     3    0.15 2 held_b        open_request  vdda          vdda
-    xheld_out_n   nfet_01v8     2    0.15 1 held          held_b        vss           vss
-    xheld_out_p   pfet_01v8     6    0.15 3 held          held_b        vdda          vdda
-    xswitch_n     nfet_01v8_lvt 7    0.15 2 top           gate_n        vin           vss
-    xswitch_p     pfet_01v8_lvt 4.5  0.35 2 top           gate_p        vin           vdda
-    xdummy_n      nfet_01v8_lvt 3.5  0.15 1 top           gate_p        top           vss
-    xdummy_p      pfet_01v8_lvt 2.25 0.35 1 top           dummy_gate_p  top           vdda
+    xswitch_n      nfet_01v8_lvt 29    0.15 4 top           gate_n        vin           body_n
+    xswitch_p      pfet_01v8_lvt 9.75  0.35 4 top           gate_p        vin           body_p
+    xdummy_n       nfet_01v8_lvt 14.5  0.15 2 top           gate_p        top           vss
+    xjoin_n        nfet_01v8_lvt 2     0.15 1 body_n        join          vin           body_n
+    xjoin_p        nfet_01v8_lvt 2     0.15 1 body_p        join          vin           body_n
+    xjoin_pp       pfet_01v8_lvt 2     0.35 1 body_p        join_b        vin           body_p
+    xrail_n        nfet_01v8     4     0.15 2 body_n        rail          vss           vss
+    xrail_p        pfet_01v8     4     0.15 2 body_p        rail_b        vdda          vdda
+    xclk_n         nfet_01v8     1.5   0.15 1 clk_b         clk           vss           vss
+    xclk_p         pfet_01v8     3     0.15 2 clk_b         clk           vdda          vdda
+    xarm_n         nfet_01v8     0.42  0.15 1 arm_b         arm_open      vss           vss
+    xarm_p         pfet_01v8     0.84  0.15 1 arm_b         arm_open      vdda          vdda
+    xdecode_nc     nfet_01v8     4     0.15 2 open_request  clk_b         decode_n1     vss
+    xdecode_na     nfet_01v8     4     0.15 2 decode_n1     arm_close     vss           vss
+    xdecode_ns     nfet_01v8     2     0.15 1 open_request  samp          decode_n2     vss
+    xdecode_nb     nfet_01v8     2     0.15 1 decode_n2     arm_b         vss           vss
+    xdecode_nk     nfet_01v8     2     0.15 1 decode_n2     clk           vss           vss
+    xdecode_pa     pfet_01v8     8     0.15 4 decode_p1     arm_close     vdda          vdda
+    xdecode_pc     pfet_01v8     8     0.15 4 decode_p1     clk_b         vdda          vdda
+    xdecode_ps     pfet_01v8     4     0.15 2 open_request  samp          decode_p1     vdda
+    xdecode_pb     pfet_01v8     8     0.15 4 decode_p2     arm_b         decode_p1     vdda
+    xdecode_pk     pfet_01v8     8     0.15 4 open_request  clk           decode_p2     vdda
+    xheld_n1       nfet_01v8     3     0.15 2 held_b        rail          held_n1       vss
+    xheld_n2       nfet_01v8     3     0.15 2 held_n1       open_request  vss           vss
+    xheld_pr       pfet_01v8     1     0.15 1 held_b        rail          vdda          vdda
+    xheld_po       pfet_01v8     5     0.15 2 held_b        open_request  vdda          vdda
+    xheld_out_n    nfet_01v8     8     0.15 4 held          held_b        vss           vss
+    xheld_out_p    pfet_01v8     12    0.15 5 held          held_b        vdda          vdda
+    xgate_n_no     nfet_01v8     6     0.15 3 gate_n        open_request  vss           vss
+    xgate_n_nh     nfet_01v8     2     0.15 1 gate_n        held          vss           vss
+    xgate_n_po     pfet_01v8     12    0.15 5 gate_n_p1     open_request  vdda          vdda
+    xgate_n_ph     pfet_01v8     12    0.15 5 gate_n        held          gate_n_p1     vdda
+    xgate_p_n      nfet_01v8     3     0.15 2 gate_p        gate_n        vss           vss
+    xgate_p_p      pfet_01v8     8     0.15 4 gate_p        gate_n        vdda          vdda
+    xdelay1_n      nfet_01v8     0.42  0.35 1 delay1        gate_n        vss           vss
+    xdelay1_p      pfet_01v8     0.42  0.35 1 delay1        gate_n        vdda          vdda
+    xdelay2_n      nfet_01v8     0.42  0.35 1 delay2        delay1        vss           vss
+    xdelay2_p      pfet_01v8     0.42  0.35 1 delay2        delay1        vdda          vdda
+    xdelay3_n      nfet_01v8     0.42  0.35 1 delay3        delay2        vss           vss
+    xdelay3_p      pfet_01v8     0.42  0.35 1 delay3        delay2        vdda          vdda
+    xdelay4_n      nfet_01v8     0.42  0.35 1 delayed       delay3        vss           vss
+    xdelay4_p      pfet_01v8     0.42  0.35 1 delayed       delay3        vdda          vdda
+    xready_n1      nfet_01v8     1     0.15 1 ready_b       gate_n        ready_n1      vss
+    xready_n2      nfet_01v8     1     0.15 1 ready_n1      delayed       vss           vss
+    xready_pg      pfet_01v8     1     0.15 1 ready_b       gate_n        vdda          vdda
+    xready_pd      pfet_01v8     1     0.15 1 ready_b       delayed       vdda          vdda
+    xjoin_no       nfet_01v8     1     0.15 1 join          open_request  vss           vss
+    xjoin_nr       nfet_01v8     1     0.15 1 join          rail          vss           vss
+    xjoin_pr       pfet_01v8     2     0.15 1 join_p1       rail          vdda          vdda
+    xjoin_po       pfet_01v8     2     0.15 1 join          open_request  join_p1       vdda
+    xjoin_inv_n    nfet_01v8     1     0.15 1 join_b        join          vss           vss
+    xjoin_inv_p    pfet_01v8     2     0.15 1 join_b        join          vdda          vdda
+    xrail_b_n1     nfet_01v8     1     0.15 1 rail_b        join_b        rail_b_n1     vss
+    xrail_b_n2     nfet_01v8     1     0.15 1 rail_b_n1     ready_b       vss           vss
+    xrail_b_pj     pfet_01v8     1     0.15 1 rail_b        join_b        vdda          vdda
+    xrail_b_pr     pfet_01v8     1     0.15 1 rail_b        ready_b       vdda          vdda
+    xrail_inv_n    nfet_01v8     1     0.15 1 rail          rail_b        vss           vss
+    xrail_inv_p    pfet_01v8     2     0.15 1 rail          rail_b        vdda          vdda
 }
 set switch_rows {
-    {xheld_out_n xheld_out_p xheld_n1 xheld_n2 xheld_n3 xheld_p1 xheld_p2 xheld_p3 xsense_n xsense_p}
-    {xarm_n xarm_p xopen_ns xopen_na xopen_nc xopen_ps xopen_pa xopen_pc xgate_n_no xgate_n_nh}
-    {xgate_n_ph xgate_n_po xgate_p_n xgate_p_p xdummy_gate_n xdummy_gate_p xswitch_n xswitch_p xdummy_n xdummy_p}
+    {xheld_n1 xheld_n2 xheld_pr xheld_po xheld_out_n xheld_out_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p}
+    {xclk_n xclk_p xarm_n xarm_p xdecode_nc xdecode_na xdecode_ns xdecode_nb xdecode_nk xdecode_pa xdecode_pc xdecode_ps xdecode_pb xdecode_pk}
+    {xdelay1_n xdelay1_p xdelay2_n xdelay2_p xdelay3_n xdelay3_p xdelay4_n xdelay4_p xready_n1 xready_n2 xready_pg xready_pd xrail_b_n1 xrail_b_n2 xrail_b_pj xrail_b_pr xrail_inv_n xrail_inv_p}
+    {xjoin_no xjoin_nr xjoin_pr xjoin_po xjoin_inv_n xjoin_inv_p xrail_n xrail_p xjoin_p xjoin_n xswitch_n xdummy_n xswitch_p xjoin_pp}
 }
 set switch_ports {vin clk samp arm_open arm_close held}
-set isolated {}
+set isolated {xjoin_p xjoin_n xswitch_n}
 
 foreach {name type w l nf drain gate source body} $switch_devices {
     dict set switch $name [list $type $w $l $nf $drain $gate $source $body]
