@@ -497,14 +497,15 @@ foreach sizes $chains {
 set bank_right [expr {$x0 - 0.7}]
 
 # REFERENCE DECOUPLING
-# 1600 um of 2 um gate in eight devices of twenty 10 um fingers, stacked right of the
-# bank. Sources and bodies go left to a metal 2 vss strap, gates right to a metal 3
+# 1600 um of 2 um gate in four devices of twenty 20 um fingers, stacked right of the
+# bank. Fingers twice the schematic's halve the devices that a simulation of the extracted
+# core has to evaluate, and keep the gate's own RC near 40 ps. Sources and bodies go left to a metal 2 vss strap, gates right to a metal 3
 # strap that meets the vref_drv rail.
 set decap_x [expr {$bank_right + 4.0}]
 set decap_vss [expr {$decap_x - 0.8}]
 set decap_y [expr {$bank_bottom + 0.5}]
-for {set k 0} {$k < 8} {incr k} {
-    set device [mos nfet_01v8 200 2 20 $decap_x $decap_y bottom 0]
+for {set k 0} {$k < 4} {incr k} {
+    set device [mos nfet_01v8 400 2 20 $decap_x $decap_y bottom 0]
     for {set i 0} {$i <= 20} {incr i} {
         column $device $i
     }
@@ -730,11 +731,14 @@ foreach row $switch_rows nets $row_nets {
         dict set tracks top $track_y
         set track_y [expr {$track_y + 0.9}]
     }
-    foreach net $nets {
-        if {$net ne "top"} {
-            dict set tracks $net $track_y
-            set track_y [expr {$track_y + 0.7}]
-        }
+    # vin takes the far side of the channel, away from the top-plate bar
+    set order [lsearch -all -inline -not -exact $nets top]
+    if {"vin" in $order} {
+        set order [concat [lsearch -all -inline -not -exact $order vin] vin]
+    }
+    foreach net $order {
+        dict set tracks $net $track_y
+        set track_y [expr {$track_y + 0.7}]
     }
     set span {}
     foreach tap $taps {
