@@ -213,8 +213,8 @@ load dac_core -force
 
 # ARRAY
 # Sites are 7.1 x 5.7 um. From a site's lower left corner the capacitor spans 0.2 to 4.2 um
-# each way and the metal 3 plate 0 to 5.86 by 0 to 4.4 um. The pitch keeps every capacitor
-# 1.34 um from the next plate (capm.11).
+# each way and a core unit's metal 3 plate -0.84 to 5.86 by 0 to 4.4 um. The pitch keeps
+# every capacitor 1.34 um from the next plate (capm.11).
 
 set pitch_x 7.1
 set pitch_y 5.7
@@ -241,8 +241,6 @@ set bus_top -2.5
 foreach net $bus_nets {
     dict set bus_y $net [expr {$bus_top - 1.1 * [lsearch $bus_nets $net]}]
 }
-set bus_left 8.0
-set bus_right 8.0
 
 proc site_x {column} { global pitch_x; return [expr {$column * $pitch_x}] }
 proc site_y {row} { global pitch_y; return [expr {$row * $pitch_y}] }
@@ -280,7 +278,7 @@ for {set row 0} {$row < 10} {incr row} {
 
 # DUMMY RING
 # Metal 3 links join the ring on vss. The link between the two lower-left dummies is left
-# out, so that no vss metal runs under the top-plate spine.
+# out, so that no vss metal runs under the top-plate exit.
 for {set i 0} {$i < 9} {incr i} {
     foreach row {0 9} {
         if {$row == 0 && $i == 0} continue
@@ -304,12 +302,12 @@ dict lappend bus_taps vss $ring_tap
 # below. Nothing of the top plate passes over a metal 2 feed. The first row's strap runs
 # out through the gap left of the core and down to the switch. The part of the core
 # dummy's row beyond the dummy is tied to the row below in the same way.
-set spine_left [expr {[site_x 0] + 6.27}]
+set top_exit [expr {[site_x 0] + 6.27}]
 set strap_left [expr {[site_x 1] - 0.84}]
 set strap_right [expr {[site_x 8] + 5.86}]
 for {set row 1} {$row < 9} {incr row} {
     set y [expr {[site_y $row] + 2.2}]
-    set left [expr {$row == 1 ? $spine_left : $strap_left}]
+    set left [expr {$row == 1 ? $top_exit : $strap_left}]
     set dummy [lsearch [lindex $core_map [expr {8 - $row}]] x]
     if {$dummy < 0} {
         hwire m4 $left $strap_right $y 1.0
@@ -321,8 +319,8 @@ for {set row 1} {$row < 9} {incr row} {
         vwire m4 $link [expr {$y - [site_y 1]}] $y 0.8
     }
 }
-set spine_middle [expr {[site_x 4] + 0.85}]
-vwire m4 $spine_middle [expr {[site_y 1] + 1.7}] [expr {[site_y 8] + 2.7}] 0.8
+set spine [expr {[site_x 4] + 0.85}]
+vwire m4 $spine [expr {[site_y 1] + 1.7}] [expr {[site_y 8] + 2.7}] 0.8
 set exit_top [expr {[site_y 1] + 2.7}]
 
 # BOTTOM-PLATE DRIVERS
@@ -381,7 +379,6 @@ proc device_height {spec} {
 set stage_gap 1.4
 set row_gap 1.6
 set bank_top [expr {[dict get $bus_y [lindex $bus_nets end]] - 1.9}]
-set heights {}
 for {set s 3} {$s >= 0} {incr s -1} {
     set n_height 0
     set p_height 0
@@ -393,14 +390,13 @@ for {set s 3} {$s >= 0} {incr s -1} {
     dict set rail_p $s [expr {$s == 3 ? $bank_top : [dict get $rail_n [expr {$s + 1}]] - $row_gap}]
     dict set rail_n $s [expr {[dict get $rail_p $s] - $p_height - $stage_gap - $n_height}]
 }
-set nand_n_top [expr {[dict get $rail_n 0] + 1.57 + 2 * 0}]
 set held_y [expr {([dict get $rail_n 0] + [dict get $rail_p 0]) / 2.0}]
 set bank_bottom [expr {[dict get $rail_n 0] - 1.5}]
 
-# A riser must clear the array's feeds and the top-plate spine on its way to the bus.
+# A riser must clear the array's feeds and the top-plate exit on its way to the bus.
 proc riser_clear {x} {
-    global spine_left ring_tap
-    if {$x > $spine_left - 0.6 && $x < $spine_left + 1.4} { return 0 }
+    global top_exit ring_tap
+    if {$x > $top_exit - 0.6 && $x < $top_exit + 1.4} { return 0 }
     if {abs($x - $ring_tap) < 0.6} { return 0 }
     for {set column 1} {$column < 9} {incr column} {
         for {set row 1} {$row < 9} {incr row} {
@@ -410,7 +406,7 @@ proc riser_clear {x} {
     return 1
 }
 
-set x0 [expr {$spine_left + 2.0}]
+set x0 [expr {$top_exit + 2.0}]
 set bank_left [expr {$x0 - 1.5}]
 foreach sizes $chains {
     set plate [lindex $sizes 0]
@@ -498,9 +494,9 @@ set bank_right [expr {$x0 - 0.7}]
 
 # REFERENCE DECOUPLING
 # 1600 um of 2 um gate in four devices of twenty 20 um fingers, stacked right of the
-# bank. Fingers twice the schematic's halve the devices that a simulation of the extracted
-# core has to evaluate, and keep the gate's own RC near 40 ps. Sources and bodies go left to a metal 2 vss strap, gates right to a metal 3
-# strap that meets the vref_drv rail.
+# bank. Sources and bodies go left to a metal 2 vss strap, gates right to a metal 3 strap
+# that meets the vref_drv rail. Fingers twice the schematic's halve the devices that a
+# simulation of the extracted core evaluates, and keep the gate's own RC near 40 ps.
 set decap_x [expr {$bank_right + 4.0}]
 set decap_vss [expr {$decap_x - 0.8}]
 set decap_y [expr {$bank_bottom + 0.5}]
@@ -530,7 +526,7 @@ vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] $decap_top 1.0
 # bottom: NMOS on the vss rail, PMOS 1.2 um higher on the vdda rail. Each other terminal
 # climbs on metal 2 into the channel above its row, where every net has a metal 3 track.
 # Nets used in more than one row pass between channels on metal 2 to the left of the
-# rows. The top plate is a metal 4 bar at the foot of its channel that runs to the spine.
+# rows. The top plate is a metal 4 bar at the foot of its channel that runs to the exit.
 
 # The isolated p-well: the kit's deep n-well with its n-well and n-tap ring, which metal 1
 # ties to the vdda rail on its left side.
@@ -651,7 +647,7 @@ foreach row $switch_rows {
     }
     set switch_width [expr {max($switch_width, $x)}]
 }
-set switch_right [expr {$spine_left - 1.5}]
+set switch_right [expr {$top_exit - 1.5}]
 set switch_left [expr {$switch_right - $switch_width}]
 set through_x {}
 foreach net $through {
@@ -768,7 +764,7 @@ foreach row $switch_rows nets $row_nets {
         }
         if {$net eq "top"} {
             # Metal 3 joins only neighbouring top-plate columns, so none runs over a vin one
-            hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$spine_left + 0.8}] $target 0.6
+            hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$top_exit + 0.8}] $target 0.6
             set xs [lsort -real $xs]
             foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
                 if {$b - $a < 0.7} {
@@ -800,8 +796,8 @@ foreach net $switch_ports {
 }
 
 # Top-plate exit from the array down to the switch
-rect m4 $spine_left [expr {$top_bar - 0.3}] [expr {$spine_left + 0.8}] $exit_top
-pin top m4 [expr {$spine_middle}] [expr {[site_y 4] + 2.2}]
+rect m4 $top_exit [expr {$top_bar - 0.3}] [expr {$top_exit + 0.8}] $exit_top
+pin top m4 [expr {$spine}] [expr {[site_y 4] + 2.2}]
 
 # Supplies and held over to the bank
 set join_vss [expr {$switch_right + 0.6}]
@@ -832,13 +828,13 @@ via2 $join_held $held_y
 set strap_vss [expr {$bank_right + 0.6}]
 set strap_vdda [expr {$bank_right + 1.8}]
 # The first vss rail runs on into the switch's first row, and the first vdda rail and the
-# held rail reach back to their joins. The others stop short of the spine.
+# held rail reach back to their joins. The others stop short of the top-plate exit.
 proc rail_left {y} {
-    global rail_n rail_p held_y switch_right join_vss join_vdda join_held spine_left
+    global rail_n rail_p held_y switch_right join_vss join_vdda join_held top_exit
     if {$y == [dict get $rail_n 0]} { return [expr {$join_vss - 0.2}] }
     if {$y == [dict get $rail_p 0]} { return [expr {$join_vdda - 0.2}] }
     if {$y == $held_y} { return [expr {$join_held - 0.2}] }
-    return [expr {$spine_left + 1.3}]
+    return [expr {$top_exit + 1.3}]
 }
 proc rail {y strap {right ""}} {
     hwire m3 [rail_left $y] [expr {$right eq "" ? $strap + 0.5 : $right}] $y 0.6
