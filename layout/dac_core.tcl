@@ -1,5 +1,3 @@
-# Magic, sky130A: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_core.tcl
-
 set output build/dac_core.gds
 snap internal
 
@@ -92,8 +90,7 @@ proc mos {type w l nf x y source_side {rail 1}} {
         source_y [expr {$source_side eq "top" ? $y + $height : $y}] \
         alternate [expr {$nf > 1 && $l < 0.26}]]
 
-    # Source bar on the ring side, with via2 down from the rail above it at both ends and
-    # between columns where the pitch leaves room beside the via1s
+    # Source bar and its taps to the rail
     set source_y [dict get $device source_y]
     set right [expr {$x + [dict get $device width]}]
     hwire m2 [expr {$x + 0.1}] [expr {$right - 0.1}] $source_y 0.4
@@ -720,7 +717,7 @@ foreach row $switch_rows nets $row_nets {
     hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 1.5}] [expr {$y + 1.2}] 0.6
     lappend switch_rails $y [expr {$y + 1.2}]
 
-    # Channel: the top-plate bar first, then one track per net
+    # Channel tracks, the top-plate bar first
     set track_y [expr {$row_top + 1.3}]
     set tracks {}
     if {"top" in $nets} {

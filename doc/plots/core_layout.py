@@ -1,4 +1,3 @@
-# Run from the project root: klayout -zz -r doc/plots/core_layout.py
 import os
 import klayout.lay as lay
 
