@@ -296,9 +296,10 @@ dict lappend bus_taps vss $ring_tap
 # TOP PLATE
 # Metal 4 straps along the core rows, each over the whole plate of every unit it passes, and
 # one strap up the middle column over the left part of its units, where no feed runs
-# below. Nothing of the top plate passes over a metal 2 feed. The first row's strap runs
-# out through the gap left of the core and down to the switch. The part of the core
-# dummy's row beyond the dummy is tied to the row below in the same way.
+# below. Where the top plate crosses a metal 2 feed, a bottom plate lies between them, and
+# in the gaps between plates no feed runs under it. The first row's strap runs out through
+# the gap left of the core and down to the switch. The part of the core dummy's row
+# beyond the dummy is tied to the row below in the same way.
 set top_exit [expr {[site_x 0] + 6.27}]
 set strap_left [expr {[site_x 1] - 0.84}]
 set strap_right [expr {[site_x 8] + 5.86}]
