@@ -16,11 +16,6 @@ xswitch_p top gate_p vin body_p sky130_fd_pr__pfet_01v8_lvt w=9.75 l=0.35 nf=4 a
 * within 1.5 mV.
 xdummy_n top gate_p top vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=0.15 nf=2 ad=2.1 as=4.21 pd=15.08 ps=30.16
 
-* WELL ESTIMATES
-* Plain capacitors until the layout exists: isolated p-well to deep n-well, n-well to substrate
-cwell_n body_n vdda 8f
-cwell_p body_p vss 4f
-
 * BODY SWITCHES
 * Each body joins vin only once the top has come within 0.3 V of vin, so that no
 * top-side junction is forward biased, and is back on its rail after the gate opens and
