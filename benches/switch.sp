@@ -1,4 +1,4 @@
-Sampling switch: tracking, pedestal and opening against input
+Sampling switch in the drawn core: tracking, pedestal and opening against input
 
 .include $ROOT/circuits/dac_core.spice
 
@@ -71,7 +71,8 @@ vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 0.5
 
 .tran 5p 64n 0 20p
-.save v(top000) v(top045) v(top090) v(clk) v(held045) v(xdac045.xswitch.gate_n) v(xdac045.xswitch.gate_p)
+* Internal nodes carry the flat names of the extracted core (xswitch_gate_n).
+.save v(top000) v(top045) v(top090) v(clk) v(held045) v(xdac045.xswitch_gate_n) v(xdac045.xswitch_gate_p)
 
 * TRACKING TIME CONSTANT
 * After the 50 mV input step the error decays as exp(-t/tau), so tau is the time between
@@ -105,8 +106,8 @@ rdda vdda_src vdda 0.5
 * OPENING AND HELD
 * Measured on the 0.45 V copy from F0, the later gate crossing of vdd/2 taken as the opening
 .meas tran t_f0 when v(clk)='vdd/2' fall=1 td=59n
-.meas tran t_gn when v(xdac045.xswitch.gate_n)='vdd/2' fall=1 td=59n
-.meas tran t_gp when v(xdac045.xswitch.gate_p)='vdd/2' rise=1 td=59n
+.meas tran t_gn when v(xdac045.xswitch_gate_n)='vdd/2' fall=1 td=59n
+.meas tran t_gp when v(xdac045.xswitch_gate_p)='vdd/2' rise=1 td=59n
 .meas tran t_held when v(held045)='vdd/2' rise=1 td=59n
 .meas tran open_ns param='(max(t_gn, t_gp) - t_f0) * 1e9'
 .meas tran held_ns param='(t_held - t_f0) * 1e9'

@@ -1,4 +1,8 @@
-Sampling switch: open-switch leakage and top-plate capacitance
+Sampling switch schematic: open-switch leakage and top-plate capacitance
+
+* The switch alone, from its own schematic, because the configurations list the drawn
+* dac_core as the leaf and supply no sample_switch.
+.include $ROOT/circuits/sample_switch.spice
 
 vlow low 0 0
 

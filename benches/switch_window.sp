@@ -1,4 +1,4 @@
-Sampling switch: full-range steps through the controller's window
+Sampling switch in the drawn core: full-range steps through the controller's window
 
 .include $ROOT/circuits/dac_core.spice
 
@@ -106,14 +106,15 @@ xdac_down in_down top_down clk samp_frame arm_open_frame arm_close_frame held_do
 xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim_low vdda_down 0 preamp ; next stage at trim 1000
 
 .tran 5p 84n 0 20p
-.save v(clk) v(top_up) v(in_up) v(in_up_src) v(vdda_up) v(xdac_up.xswitch.body_n) v(xdac_up.xswitch.body_p)
-+ v(top_down) v(in_down) v(in_down_src) v(vdda_down) v(xdac_down.xswitch.body_n) v(xdac_down.xswitch.body_p)
-+ v(xdac_up.xswitch.gate_n)
+* Internal nodes carry the flat names of the extracted core (xswitch_gate_n).
+.save v(clk) v(top_up) v(in_up) v(in_up_src) v(vdda_up) v(xdac_up.xswitch_body_n) v(xdac_up.xswitch_body_p)
++ v(top_down) v(in_down) v(in_down_src) v(vdda_down) v(xdac_down.xswitch_body_n) v(xdac_down.xswitch_body_p)
++ v(xdac_up.xswitch_gate_n)
 
 * CLOSING
 * From F6 to the NMOS gate crossing vdd/2 on the full-range copies
 .meas tran t_f6 when v(clk)='vdd/2' fall=1 td=49n
-.meas tran t_close_up when v(xdac_up.xswitch.gate_n)='vdd/2' rise=1 td=49n
+.meas tran t_close_up when v(xdac_up.xswitch_gate_n)='vdd/2' rise=1 td=49n
 .meas tran close_ns param='(t_close_up - t_f6) * 1e9'
 
 * TRACKING RESIDUE
@@ -127,24 +128,24 @@ xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim
 * the n+ of the body_p join, the deep n-well on vdda, and the n+ of its rail device in
 * the substrate. n-well body_p: top and vin p+ diffusions, the substrate, and the p+ of
 * its rail device in the vdda n-well.
-.meas tran fb_up_nt max par('v(xdac_up.xswitch.body_n) - v(top_up)') from=1n to=84n
-.meas tran fb_up_ni max par('v(xdac_up.xswitch.body_n) - v(in_up)') from=1n to=84n
-.meas tran fb_up_nw max par('v(xdac_up.xswitch.body_n) - v(xdac_up.xswitch.body_p)') from=1n to=84n
-.meas tran fb_up_nd max par('v(xdac_up.xswitch.body_n) - v(vdda_up)') from=1n to=84n
-.meas tran fb_up_ns max par('-v(xdac_up.xswitch.body_n)') from=1n to=84n
-.meas tran fb_up_pt max par('v(top_up) - v(xdac_up.xswitch.body_p)') from=1n to=84n
-.meas tran fb_up_pi max par('v(in_up) - v(xdac_up.xswitch.body_p)') from=1n to=84n
-.meas tran fb_up_ps max par('-v(xdac_up.xswitch.body_p)') from=1n to=84n
-.meas tran fb_up_pd max par('v(xdac_up.xswitch.body_p) - v(vdda_up)') from=1n to=84n
-.meas tran fb_down_nt max par('v(xdac_down.xswitch.body_n) - v(top_down)') from=1n to=84n
-.meas tran fb_down_ni max par('v(xdac_down.xswitch.body_n) - v(in_down)') from=1n to=84n
-.meas tran fb_down_nw max par('v(xdac_down.xswitch.body_n) - v(xdac_down.xswitch.body_p)') from=1n to=84n
-.meas tran fb_down_nd max par('v(xdac_down.xswitch.body_n) - v(vdda_down)') from=1n to=84n
-.meas tran fb_down_ns max par('-v(xdac_down.xswitch.body_n)') from=1n to=84n
-.meas tran fb_down_pt max par('v(top_down) - v(xdac_down.xswitch.body_p)') from=1n to=84n
-.meas tran fb_down_pi max par('v(in_down) - v(xdac_down.xswitch.body_p)') from=1n to=84n
-.meas tran fb_down_ps max par('-v(xdac_down.xswitch.body_p)') from=1n to=84n
-.meas tran fb_down_pd max par('v(xdac_down.xswitch.body_p) - v(vdda_down)') from=1n to=84n
+.meas tran fb_up_nt max par('v(xdac_up.xswitch_body_n) - v(top_up)') from=1n to=84n
+.meas tran fb_up_ni max par('v(xdac_up.xswitch_body_n) - v(in_up)') from=1n to=84n
+.meas tran fb_up_nw max par('v(xdac_up.xswitch_body_n) - v(xdac_up.xswitch_body_p)') from=1n to=84n
+.meas tran fb_up_nd max par('v(xdac_up.xswitch_body_n) - v(vdda_up)') from=1n to=84n
+.meas tran fb_up_ns max par('-v(xdac_up.xswitch_body_n)') from=1n to=84n
+.meas tran fb_up_pt max par('v(top_up) - v(xdac_up.xswitch_body_p)') from=1n to=84n
+.meas tran fb_up_pi max par('v(in_up) - v(xdac_up.xswitch_body_p)') from=1n to=84n
+.meas tran fb_up_ps max par('-v(xdac_up.xswitch_body_p)') from=1n to=84n
+.meas tran fb_up_pd max par('v(xdac_up.xswitch_body_p) - v(vdda_up)') from=1n to=84n
+.meas tran fb_down_nt max par('v(xdac_down.xswitch_body_n) - v(top_down)') from=1n to=84n
+.meas tran fb_down_ni max par('v(xdac_down.xswitch_body_n) - v(in_down)') from=1n to=84n
+.meas tran fb_down_nw max par('v(xdac_down.xswitch_body_n) - v(xdac_down.xswitch_body_p)') from=1n to=84n
+.meas tran fb_down_nd max par('v(xdac_down.xswitch_body_n) - v(vdda_down)') from=1n to=84n
+.meas tran fb_down_ns max par('-v(xdac_down.xswitch_body_n)') from=1n to=84n
+.meas tran fb_down_pt max par('v(top_down) - v(xdac_down.xswitch_body_p)') from=1n to=84n
+.meas tran fb_down_pi max par('v(in_down) - v(xdac_down.xswitch_body_p)') from=1n to=84n
+.meas tran fb_down_ps max par('-v(xdac_down.xswitch_body_p)') from=1n to=84n
+.meas tran fb_down_pd max par('v(xdac_down.xswitch_body_p) - v(vdda_down)') from=1n to=84n
 .meas tran forward_v_up param='max(max(max(fb_up_nt, fb_up_ni), max(fb_up_nw, fb_up_nd)), max(max(fb_up_ns, fb_up_pt), max(max(fb_up_pi, fb_up_ps), fb_up_pd)))'
 .meas tran forward_v_down param='max(max(max(fb_down_nt, fb_down_ni), max(fb_down_nw, fb_down_nd)), max(max(fb_down_ns, fb_down_pt), max(max(fb_down_pi, fb_down_ps), fb_down_pd)))'
 .meas tran forward_v param='max(forward_v_up, forward_v_down)'

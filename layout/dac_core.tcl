@@ -190,7 +190,7 @@ rect m3 2.2 -2.2 2.93 2.2
 
 # The top-plate contact keeps only its middle 2 um, so that its metal 4 stays well inside
 # the bottom plate and sends little fringe field to the substrate.
-foreach band {{1.0 2.0} {-2.0 -1.0}} {
+foreach band {{0.3 2.0} {-2.0 -0.3}} {
     box -2.73um [lindex $band 0]um 1.27um [lindex $band 1]um
     erase mimcc
     erase m4
@@ -308,11 +308,11 @@ for {set row 1} {$row < 9} {incr row} {
     set left [expr {$row == 1 ? $top_exit : $strap_left}]
     set dummy [lsearch [lindex $core_map [expr {8 - $row}]] x]
     if {$dummy < 0} {
-        hwire m4 $left $strap_right $y 1.0
+        hwire m4 $left $strap_right $y 0.6
     } else {
         set column [expr {$dummy + 1}]
-        hwire m4 $left [expr {[site_x $column] - 1.24}] $y 1.0
-        hwire m4 [expr {[site_x $column] + 6.26}] $strap_right $y 1.0
+        hwire m4 $left [expr {[site_x $column] - 1.24}] $y 0.6
+        hwire m4 [expr {[site_x $column] + 6.26}] $strap_right $y 0.6
         set link [expr {[site_x [expr {$column + 2}]] + 0.85}]
         vwire m4 $link [expr {$y - [site_y 1]}] $y 0.8
     }
@@ -327,21 +327,22 @@ set exit_top [expr {[site_y 1] + 2.7}]
 # shared drain bar between them. Gates leave on metal 1 to the right of the column, and
 # each stage's output climbs on metal 2 beside that to the next stage. held comes in on
 # the left, and the plate leaves on the left to its bus. Widths are those of the
-# schematic, folded into fingers of at most 2.5 um (4 um at the output).
+# schematic, folded into fingers of at most 4 um (8 um at the output), which keeps the
+# extracted device count and the simulation time down.
 
 # plate, then NAND NMOS and PMOS finger width, taper N P, drive N P, output N P
 set chains {
-    {m4 2    1.5  2    4.5  10   20   16 64}
-    {n4 2    1.5  2    4.5  10   20   16 64}
-    {m3 1.5  1    1    2.5  5    10   8  32}
-    {n3 1.5  1    1    2.5  5    10   8  32}
-    {m2 1    0.84 0.64 1.26 2.5  5    4  16}
-    {n2 1    0.84 0.64 1.26 2.5  5    4  16}
-    {m1 0.84 0.84 0.42 0.84 1.26 2.5  2  8}
-    {n1 0.84 0.84 0.42 0.84 1.26 2.5  2  8}
-    {m0 0.84 0.84 0.42 0.84 0.64 1.26 1  4}
-    {mt 0.84 0.84 0.42 0.84 0.64 1.26 1  4}
-    {n0 0.84 0.84 0.42 0.84 0.64 1.26 1  4}
+    {m4 2    1.5  2    4.5  12.5 25   16 80}
+    {n4 2    1.5  2    4.5  12.5 25   16 80}
+    {m3 1.5  1    1    2.5  8    12.5 8  40}
+    {n3 1.5  1    1    2.5  8    12.5 8  40}
+    {m2 1    0.84 0.64 1.26 3.2  6.4  4  20}
+    {n2 1    0.84 0.64 1.26 3.2  6.4  4  20}
+    {m1 0.84 0.84 0.42 0.84 1.6  3.2  2  10}
+    {n1 0.84 0.84 0.42 0.84 1.6  3.2  2  10}
+    {m0 0.84 0.84 0.42 0.84 0.8  1.6  1  5}
+    {mt 0.84 0.84 0.42 0.84 0.8  1.6  1  5}
+    {n0 0.84 0.84 0.42 0.84 0.8  1.6  1  5}
 }
 
 proc fingers {w limit} {
@@ -354,11 +355,11 @@ proc stages {sizes} {
     set result [list [list [list nfet_01v8 [expr {2 * $nand_n}] 0.15 2] \
                           [list pfet_01v8 [expr {2 * $nand_p}] 0.15 2]]]
     foreach {n p} [list $taper_n $taper_p $drive_n $drive_p] {
-        lappend result [list [list nfet_01v8 $n 0.15 [fingers $n 2.5]] \
-                            [list pfet_01v8 $p 0.15 [fingers $p 2.5]]]
+        lappend result [list [list nfet_01v8 $n 0.15 [fingers $n 4]] \
+                            [list pfet_01v8 $p 0.15 [fingers $p 4]]]
     }
-    lappend result [list [list nfet_01v8 $out_n 0.15 [fingers $out_n 4]] \
-                        [list pfet_01v8_lvt $out_p 0.35 [fingers $out_p 4]]]
+    lappend result [list [list nfet_01v8 $out_n 0.15 [fingers $out_n 8]] \
+                        [list pfet_01v8_lvt $out_p 0.35 [fingers $out_p 8]]]
     return $result
 }
 
@@ -491,21 +492,22 @@ foreach sizes $chains {
 set bank_right [expr {$x0 - 0.7}]
 
 # REFERENCE DECOUPLING
-# 1600 um of 2 um gate in four devices of twenty 20 um fingers, stacked right of the
-# bank. Sources and bodies go left to a metal 2 vss strap, gates right to a metal 3 strap
-# that meets the vref_drv rail. Fingers twice the schematic's halve the devices that a
-# simulation of the extracted core evaluates, and keep the gate's own RC near 40 ps.
+# 3200 um2 of gate in three devices of seven fingers, 26 um wide and 5.9 um long,
+# stacked right of the bank. Sources and bodies go left to a metal 2 vss strap, gates right to a
+# metal 3 strap that meets the vref_drv rail. Few, long fingers keep the extracted
+# device count low. A finger may not be wider, because no n-diffusion may lie 15 um or
+# more from a substrate tap (LU.2).
 set decap_x [expr {$bank_right + 4.0}]
 set decap_vss [expr {$decap_x - 0.8}]
 set decap_y [expr {$bank_bottom + 0.5}]
-for {set k 0} {$k < 4} {incr k} {
-    set device [mos nfet_01v8 400 2 20 $decap_x $decap_y bottom 0]
-    for {set i 0} {$i <= 20} {incr i} {
+for {set k 0} {$k < 3} {incr k} {
+    set device [mos nfet_01v8 182 5.9 7 $decap_x $decap_y bottom 0]
+    for {set i 0} {$i <= 7} {incr i} {
         column $device $i
     }
     hwire m2 [expr {$decap_vss - 0.5}] [expr {$decap_x + 0.3}] [dict get $device source_y] 0.4
     set fingers {}
-    for {set j 0} {$j < 20} {incr j} { lappend fingers $j }
+    for {set j 0} {$j < 7} {incr j} { lappend fingers $j }
     set decap_gate [expr {$decap_x + [dict get $device width] + 0.45}]
     set rows [gate $device $fingers $decap_gate]
     vwire m1 $decap_gate [expr {[lindex $rows 0] - 0.115}] [expr {[lindex $rows end] + 0.115}] 0.26
@@ -517,7 +519,7 @@ for {set k 0} {$k < 4} {incr k} {
     set decap_y [expr {$decap_top + 2.0}]
 }
 vwire m2 $decap_vss [expr {$bank_bottom + 0.3}] $decap_top 1.0
-vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] $decap_top 1.0
+vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] [expr {max($decap_top, [dict get $rail_p 3] + 0.3)}] 1.0
 
 # SAMPLING SWITCH
 # The devices of the schematic, in rows of single devices with every source side at the
@@ -540,70 +542,70 @@ proc isolated_well {left bottom right top vdda_y} {
 
 # name type w l nf drain gate source body
 set switch_devices {
-    xswitch_n      nfet_01v8_lvt 29    0.15 4 top           gate_n        vin           body_n
-    xswitch_p      pfet_01v8_lvt 9.75  0.35 4 top           gate_p        vin           body_p
-    xdummy_n       nfet_01v8_lvt 14.5  0.15 2 top           gate_p        top           vss
+    xswitch_n      nfet_01v8_lvt 24    0.15 4 top           gate_n        vin           body_n
+    xswitch_p      pfet_01v8_lvt 14.6  0.35 4 top           gate_p        vin           body_p
+    xdummy_n       nfet_01v8_lvt 8     0.15 2 top           gate_p        top_dummy     vss
     xjoin_n        nfet_01v8_lvt 2     0.15 1 body_n        join          vin           body_n
     xjoin_p        nfet_01v8_lvt 2     0.15 1 body_p        join          vin           body_n
     xjoin_pp       pfet_01v8_lvt 2     0.35 1 body_p        join_b        vin           body_p
     xrail_n        nfet_01v8     4     0.15 2 body_n        rail          vss           vss
     xrail_p        pfet_01v8     4     0.15 2 body_p        rail_b        vdda          vdda
-    xclk_n         nfet_01v8     1.5   0.15 1 clk_b         clk           vss           vss
-    xclk_p         pfet_01v8     3     0.15 2 clk_b         clk           vdda          vdda
-    xarm_n         nfet_01v8     0.42  0.15 1 arm_b         arm_open      vss           vss
-    xarm_p         pfet_01v8     0.84  0.15 1 arm_b         arm_open      vdda          vdda
-    xdecode_nc     nfet_01v8     4     0.15 2 open_request  clk_b         decode_n1     vss
-    xdecode_na     nfet_01v8     4     0.15 2 decode_n1     arm_close     vss           vss
+    xclk_n         nfet_01v8     3     0.15 1 clk_b         clk           vss           vss
+    xclk_p         pfet_01v8     6     0.15 2 clk_b         clk           vdda          vdda
+    xarm_n         nfet_01v8     1     0.15 1 arm_b         arm_open      vss           vss
+    xarm_p         pfet_01v8     2     0.15 1 arm_b         arm_open      vdda          vdda
+    xdecode_nc     nfet_01v8     8     0.15 2 open_request  clk_b         decode_n1     vss
+    xdecode_na     nfet_01v8     8     0.15 2 decode_n1     arm_close     vss           vss
     xdecode_ns     nfet_01v8     2     0.15 1 open_request  samp          decode_n2     vss
     xdecode_nb     nfet_01v8     2     0.15 1 decode_n2     arm_b         vss           vss
     xdecode_nk     nfet_01v8     2     0.15 1 decode_n2     clk           vss           vss
-    xdecode_pa     pfet_01v8     8     0.15 4 decode_p1     arm_close     vdda          vdda
-    xdecode_pc     pfet_01v8     8     0.15 4 decode_p1     clk_b         vdda          vdda
+    xdecode_pa     pfet_01v8     16    0.15 4 decode_p1     arm_close     vdda          vdda
+    xdecode_pc     pfet_01v8     8     0.15 2 decode_p1     clk_b         vdda          vdda
     xdecode_ps     pfet_01v8     4     0.15 2 open_request  samp          decode_p1     vdda
-    xdecode_pb     pfet_01v8     8     0.15 4 decode_p2     arm_b         decode_p1     vdda
-    xdecode_pk     pfet_01v8     8     0.15 4 open_request  clk           decode_p2     vdda
-    xheld_n1       nfet_01v8     3     0.15 2 held_b        rail          held_n1       vss
-    xheld_n2       nfet_01v8     3     0.15 2 held_n1       open_request  vss           vss
-    xheld_pr       pfet_01v8     1     0.15 1 held_b        rail          vdda          vdda
-    xheld_po       pfet_01v8     5     0.15 2 held_b        open_request  vdda          vdda
-    xheld_out_n    nfet_01v8     8     0.15 4 held          held_b        vss           vss
-    xheld_out_p    pfet_01v8     12    0.15 5 held          held_b        vdda          vdda
+    xdecode_pb     pfet_01v8     16    0.15 4 decode_p2     arm_b         decode_p1     vdda
+    xdecode_pk     pfet_01v8     16    0.15 4 open_request  clk           decode_p2     vdda
+    xorb_n         nfet_01v8     8     0.15 2 open_request_b open_request vss          vss
+    xorb_p         pfet_01v8     8     0.15 2 open_request_b open_request vdda         vdda
+    xheld_no       nfet_01v8     8     0.15 2 held          open_request_b vss          vss
+    xheld_nr       nfet_01v8     3     0.15 2 held          rail_b        vss           vss
+    xheld_po       pfet_01v8     24    0.15 6 held_p1       open_request_b vdda         vdda
+    xheld_pr       pfet_01v8     24    0.15 6 held          rail_b        held_p1       vdda
     xgate_n_no     nfet_01v8     6     0.15 3 gate_n        open_request  vss           vss
     xgate_n_nh     nfet_01v8     2     0.15 1 gate_n        held          vss           vss
-    xgate_n_po     pfet_01v8     12    0.15 5 gate_n_p1     open_request  vdda          vdda
-    xgate_n_ph     pfet_01v8     12    0.15 5 gate_n        held          gate_n_p1     vdda
-    xgate_p_n      nfet_01v8     3     0.15 2 gate_p        gate_n        vss           vss
-    xgate_p_p      pfet_01v8     8     0.15 4 gate_p        gate_n        vdda          vdda
-    xdelay1_n      nfet_01v8     0.42  0.35 1 delay1        gate_n        vss           vss
-    xdelay1_p      pfet_01v8     0.42  0.35 1 delay1        gate_n        vdda          vdda
-    xdelay2_n      nfet_01v8     0.42  0.35 1 delay2        delay1        vss           vss
-    xdelay2_p      pfet_01v8     0.42  0.35 1 delay2        delay1        vdda          vdda
-    xdelay3_n      nfet_01v8     0.42  0.35 1 delay3        delay2        vss           vss
-    xdelay3_p      pfet_01v8     0.42  0.35 1 delay3        delay2        vdda          vdda
-    xdelay4_n      nfet_01v8     0.42  0.35 1 delayed       delay3        vss           vss
-    xdelay4_p      pfet_01v8     0.42  0.35 1 delayed       delay3        vdda          vdda
-    xready_n1      nfet_01v8     1     0.15 1 ready_b       gate_n        ready_n1      vss
-    xready_n2      nfet_01v8     1     0.15 1 ready_n1      delayed       vss           vss
-    xready_pg      pfet_01v8     1     0.15 1 ready_b       gate_n        vdda          vdda
+    xgate_n_po     pfet_01v8     24    0.15 6 gate_n_p1     open_request  vdda          vdda
+    xgate_n_ph     pfet_01v8     24    0.15 6 gate_n        held          gate_n_p1     vdda
+    xgate_p_n      nfet_01v8     3     0.15 1 gate_p        gate_n        vss           vss
+    xgate_p_p      pfet_01v8     8     0.15 2 gate_p        gate_n        vdda          vdda
+    xdelay1_n      nfet_01v8     3     0.15 1 delay1        gate_n        vss           vss
+    xdelay1_p      pfet_01v8     4     0.15 1 delay1        gate_n        vdda          vdda
+    xdelay2_n      nfet_01v8     3     0.15 1 delay2        delay1        vss           vss
+    xdelay2_p      pfet_01v8     4     0.15 1 delay2        delay1        vdda          vdda
+    xdelay3_n      nfet_01v8     3     0.15 1 delay3        delay2        vss           vss
+    xdelay3_p      pfet_01v8     4     0.15 1 delay3        delay2        vdda          vdda
+    xdelay4_n      nfet_01v8     3     0.15 1 delayed       delay3        vss           vss
+    xdelay4_p      pfet_01v8     4     0.15 1 delayed       delay3        vdda          vdda
+    xready_nd      nfet_01v8     4     0.15 1 ready_b       delayed       ready_n1      vss
+    xready_no      nfet_01v8     4     0.15 1 ready_n1      open_request_b vss          vss
+    xready_po      pfet_01v8     12     0.15 3 ready_b       open_request_b vdda         vdda
     xready_pd      pfet_01v8     1     0.15 1 ready_b       delayed       vdda          vdda
-    xjoin_no       nfet_01v8     1     0.15 1 join          open_request  vss           vss
+    xjoin_no       nfet_01v8     8       0.15 2 join          open_request  vss           vss
     xjoin_nr       nfet_01v8     1     0.15 1 join          rail          vss           vss
-    xjoin_pr       pfet_01v8     2     0.15 1 join_p1       rail          vdda          vdda
-    xjoin_po       pfet_01v8     2     0.15 1 join          open_request  join_p1       vdda
-    xjoin_inv_n    nfet_01v8     1     0.15 1 join_b        join          vss           vss
-    xjoin_inv_p    pfet_01v8     2     0.15 1 join_b        join          vdda          vdda
-    xrail_b_n1     nfet_01v8     1     0.15 1 rail_b        join_b        rail_b_n1     vss
-    xrail_b_n2     nfet_01v8     1     0.15 1 rail_b_n1     ready_b       vss           vss
-    xrail_b_pj     pfet_01v8     1     0.15 1 rail_b        join_b        vdda          vdda
-    xrail_b_pr     pfet_01v8     1     0.15 1 rail_b        ready_b       vdda          vdda
-    xrail_inv_n    nfet_01v8     1     0.15 1 rail          rail_b        vss           vss
-    xrail_inv_p    pfet_01v8     2     0.15 1 rail          rail_b        vdda          vdda
+    xjoin_po       pfet_01v8     8     0.15 2 join_p1       open_request  vdda          vdda
+    xjoin_pr       pfet_01v8     8     0.15 2 join          rail          join_p1       vdda
+    xjoin_inv_n    nfet_01v8     3     0.15 1 join_b        join          vss           vss
+    xjoin_inv_p    pfet_01v8     12     0.15 3 join_b        join          vdda          vdda
+    xrail_b_nj     nfet_01v8     12     0.15 3 rail_b        join_b        rail_b_n1     vss
+    xrail_b_nr     nfet_01v8     12     0.15 3 rail_b_n1     ready_b       vss           vss
+    xrail_b_pj     pfet_01v8     8     0.15 2 rail_b        join_b        vdda          vdda
+    xrail_b_pr     pfet_01v8     4     0.15 1 rail_b        ready_b       vdda          vdda
+    xrail_inv_n    nfet_01v8     3     0.15 1 rail          rail_b        vss           vss
+    xrail_inv_p    pfet_01v8     6     0.15 2 rail          rail_b        vdda          vdda
 }
 set switch_rows {
-    {xheld_n1 xheld_n2 xheld_pr xheld_po xheld_out_n xheld_out_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p}
-    {xclk_n xclk_p xarm_n xarm_p xdecode_nc xdecode_na xdecode_ns xdecode_nb xdecode_nk xdecode_pa xdecode_pc xdecode_ps xdecode_pb xdecode_pk}
-    {xdelay1_n xdelay1_p xdelay2_n xdelay2_p xdelay3_n xdelay3_p xdelay4_n xdelay4_p xready_n1 xready_n2 xready_pg xready_pd xrail_b_n1 xrail_b_n2 xrail_b_pj xrail_b_pr xrail_inv_n xrail_inv_p}
-    {xjoin_no xjoin_nr xjoin_pr xjoin_po xjoin_inv_n xjoin_inv_p xrail_n xrail_p xjoin_p xjoin_n xswitch_n xdummy_n xswitch_p xjoin_pp}
+    {xheld_pr xheld_po xheld_nr xheld_no xorb_n xorb_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p}
+    {xdecode_pk xdecode_ps xdecode_ns xdecode_nc xdecode_nk xdecode_nb xdecode_pb xdecode_pa xdecode_pc xdecode_na xclk_n xclk_p xarm_n xarm_p}
+    {xrail_inv_n xrail_inv_p xrail_b_nj xrail_b_nr xrail_b_pj xrail_b_pr xready_nd xready_no xready_po xready_pd xdelay4_p xdelay4_n xdelay3_p xdelay3_n xdelay2_p xdelay2_n xdelay1_p xdelay1_n}
+    {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xrail_n xrail_p xjoin_pp xjoin_p xjoin_n xswitch_n xdummy_n xswitch_p}
 }
 set switch_ports {vin clk samp arm_open arm_close held}
 set isolated {xjoin_p xjoin_n xswitch_n}
@@ -708,6 +710,9 @@ foreach row $switch_rows nets $row_nets {
         vwire m1 $gate_x [expr {[tcl::mathfunc::min {*}$rows] - 0.115}] [expr {$via_y + 0.16}] 0.26
         via1 $gate_x $via_y
         lappend taps [list $gate riser $gate_x $via_y]
+        if {$name eq "xdummy_n"} {
+            set link_x [expr {$x + [dict get $device width] + 0.95}]
+        }
         set x [expr {$x + [dict get $device width] + 1.9}]
         if {$name eq [lindex $isolated end]} {
             isolated_well {*}$well [expr {$y + 1.2}]
@@ -725,10 +730,14 @@ foreach row $switch_rows nets $row_nets {
         dict set tracks top $track_y
         set track_y [expr {$track_y + 0.9}]
     }
-    # vin takes the far side of the channel, away from the top-plate bar
+    # vin takes the far side of the channel, away from the top-plate bar, and the
+    # dummy's outer diffusions the track next to it
     set order [lsearch -all -inline -not -exact $nets top]
     if {"vin" in $order} {
         set order [concat [lsearch -all -inline -not -exact $order vin] vin]
+    }
+    if {"top_dummy" in $order} {
+        set order [concat top_dummy [lsearch -all -inline -not -exact $order top_dummy]]
     }
     foreach net $order {
         dict set tracks $net $track_y
@@ -752,6 +761,21 @@ foreach row $switch_rows nets $row_nets {
             rect m3 [expr {$tap_x - 0.25}] [expr {$target - 0.25}] [expr {$tap_x + 0.25}] [expr {$target + 0.25}]
         }
         dict lappend span $net $tap_x
+    }
+    if {"top_dummy" in $nets} {
+        # The metal 1 resistor between the dummy's outer diffusions and the top plate,
+        # in the gap right of the dummy
+        set low [dict get $tracks top]
+        set high [dict get $tracks top_dummy]
+        via3 $link_x $low
+        rect m3 [expr {$link_x - 0.25}] [expr {$low - 0.25}] [expr {$link_x + 0.25}] [expr {$low + 0.25}]
+        foreach y [list $low $high] {
+            via2 $link_x $y v
+            via1 $link_x $y
+        }
+        vwire m1 $link_x $low $high 0.3
+        rect rm1 [expr {$link_x - 0.15}] [expr {$low + 0.3}] [expr {$link_x + 0.15}] [expr {$high - 0.3}]
+        dict lappend span top_dummy $link_x
     }
     dict for {net xs} $span {
         set target [dict get $tracks $net]
