@@ -190,7 +190,7 @@ rect m3 2.2 -2.2 2.93 2.2
 
 # The top-plate contact keeps only its middle 2 um, so that its metal 4 stays well inside
 # the bottom plate and sends little fringe field to the substrate.
-foreach band {{0.3 2.0} {-2.0 -0.3}} {
+foreach band {{0.2 2.0} {-2.0 -0.2}} {
     box -2.73um [lindex $band 0]um 1.27um [lindex $band 1]um
     erase mimcc
     erase m4
@@ -308,11 +308,11 @@ for {set row 1} {$row < 9} {incr row} {
     set left [expr {$row == 1 ? $top_exit : $strap_left}]
     set dummy [lsearch [lindex $core_map [expr {8 - $row}]] x]
     if {$dummy < 0} {
-        hwire m4 $left $strap_right $y 0.6
+        hwire m4 $left $strap_right $y 0.4
     } else {
         set column [expr {$dummy + 1}]
-        hwire m4 $left [expr {[site_x $column] - 1.24}] $y 0.6
-        hwire m4 [expr {[site_x $column] + 6.26}] $strap_right $y 0.6
+        hwire m4 $left [expr {[site_x $column] - 1.24}] $y 0.4
+        hwire m4 [expr {[site_x $column] + 6.26}] $strap_right $y 0.4
         set link [expr {[site_x [expr {$column + 2}]] + 0.85}]
         vwire m4 $link [expr {$y - [site_y 1]}] $y 0.8
     }
