@@ -83,27 +83,52 @@ xsp_up top_up gate_n start_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xsn_dn top_dn gate start_dn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp_dn top_dn gate_n start_dn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.tran 5p 19n
+* THRESHOLD REPLICA
+* At code 1000 the threshold sits half a trim step from vref, which is more than
+* 2 mV at some corners. A preamplifier on its own supply, with its top input on a
+* DC source, finds that threshold, and both start values are set 2 mV either side.
+vthreshold_supply threshold_supply 0 {vdd}
+vprobe probe 0 {vref}
+xthreshold probe vref outp_threshold outm_threshold trim_high 0 0 0 threshold_supply 0 preamp
+.csparam vref_value = {vref}
+.csparam half_value = {half}
 
 * MEASUREMENTS
-* The measured strobe is the second, after R2. At code 1000 the threshold sits half a
-* trim step below vref, so the falling case has the smaller real overdrive.
-.meas tran clk_edge when v(clk)={half} rise=3
-.meas tran strobe_up when v(xcomp_up.xlatch.strobe)={half} rise=2
-.meas tran strobe_dn when v(xcomp_dn.xlatch.strobe)={half} rise=2
-.meas tran first_up find v(dec_up) at=14n
-.meas tran first_dn find v(dec_dn) at=14n
-.meas tran dec_rise when v(dec_up)={half} rise=1 td=15n
-.meas tran dec_fall when v(dec_dn)={half} fall=1 td=15n
-.meas tran od_up find par('v(top_up)-v(vref)') at=15n
-.meas tran od_dn find par('v(vref)-v(top_dn)') at=15n
-.meas tran kick_up max par('abs(v(xcomp_up.xpreamp.vref_cmp)-v(vref))') from=2n to=19n
-.meas tran kick_dn max par('abs(v(xcomp_dn.xpreamp.vref_cmp)-v(vref))') from=2n to=19n
-.meas tran decision_rise_ns param='(dec_rise-strobe_up)*1e9'
-.meas tran decision_fall_ns param='(dec_fall-strobe_dn)*1e9'
-.meas tran decision_ns param='max(decision_rise_ns,decision_fall_ns)'
-.meas tran t_sd_ns param='(strobe_up-clk_edge)*1e9'
-.meas tran overdrive_mv param='min(od_up,od_dn)*1e3'
-.meas tran kickback_mv param='max(kick_up,kick_dn)*1e3'
+* The measured strobe is the second, after R2.
+.control
+let low = vref_value - 0.02
+let high = vref_value + 0.02
+dc vprobe $&low $&high 1m
+meas dc threshold when v(outp_threshold)=v(outm_threshold)
+set threshold_volts = "$&threshold"
+set vref_volts = "$&vref_value"
+let start_high = threshold + 2m
+let start_low = threshold - 2m
+alter vstart_up dc = $&start_high
+alter vstart_dn dc = $&start_low
+tran 5p 21n
+let half = half_value
+meas tran clk_edge when v(clk)=$&half rise=3
+meas tran strobe_up when v(xcomp_up.xlatch.strobe)=$&half rise=2
+meas tran strobe_dn when v(xcomp_dn.xlatch.strobe)=$&half rise=2
+meas tran first_up find v(dec_up) at=$&strobe_up
+meas tran first_dn find v(dec_dn) at=$&strobe_dn
+meas tran dec_rise when v(dec_up)=$&half rise=1 td=$&strobe_up
+meas tran dec_fall when v(dec_dn)=$&half fall=1 td=$&strobe_dn
+meas tran top_up find v(top_up) at=$&strobe_up
+meas tran top_dn find v(top_dn) at=$&strobe_dn
+let kick_up_wave = abs(v(xcomp_up.xpreamp.vref_cmp) - v(vref))
+let kick_dn_wave = abs(v(xcomp_dn.xpreamp.vref_cmp) - v(vref))
+meas tran kick_up max kick_up_wave from=2n to=21n
+meas tran kick_dn max kick_dn_wave from=2n to=21n
+let decision_rise_ns = (dec_rise - strobe_up)*1e9
+let decision_fall_ns = (dec_fall - strobe_dn)*1e9
+let decision_ns = max(decision_rise_ns, decision_fall_ns)
+let t_sd_ns = (strobe_up - clk_edge)*1e9
+let threshold_mv = ($threshold_volts - $vref_volts)*1e3
+let overdrive_mv = min(top_up - $threshold_volts, $threshold_volts - top_dn)*1e3
+let kickback_mv = max(kick_up, kick_dn)*1e3
+print decision_rise_ns decision_fall_ns decision_ns t_sd_ns threshold_mv overdrive_mv kickback_mv
+.endc
 
 .end

@@ -3,6 +3,10 @@ preamplifier input-referred noise
 * An estimate from .noise. The output noise between outp and outm is integrated from
 * 100 kHz to 100 GHz, far past the preamplifier pole, and divided by the gain from
 * the top plate to the outputs at 10 MHz.
+* The kit's poly resistor model, as the PDK installs it, gives its head and body
+* their thermal noise, and ngspice lists both among the contributions. noise_mv
+* therefore counts every poly resistor of the preamplifier, and noise_no_poly_mv
+* takes their integrated contributions out again for comparison.
 
 .include $ROOT/circuits/comparator.spice
 .options sparse
@@ -50,11 +54,32 @@ xcomp top vref clk sen trim3 trim2 trim1 trim0 dec vdda 0 comparator
 .control
 ac dec 10 1e7 1e7
 let gain_lf = mag(v(xcomp.outp)-v(xcomp.outm))/mag(v(top))
-noise v(xcomp.outp,xcomp.outm) vplate dec 20 1e5 1e11
+noise v(xcomp.outp,xcomp.outm) vplate dec 20 1e5 1e11 1
 setplot noise2
 let gain = ac1.gain_lf
+
+* POLY RESISTORS OF THE PREAMPLIFIER
+* A renamed resistor stops the run here rather than dropping out of the sum.
+let poly_sq = 0
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xr_bias.rbody^2 + onoise_total_r.xcomp.xpreamp.xr_bias.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xr_ref.rbody^2 + onoise_total_r.xcomp.xpreamp.xr_ref.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_l0.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_l0.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_l1.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_l1.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_l2.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_l2.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_l3.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_l3.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_r0.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_r0.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_r1.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_r1.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_r2.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_r2.rhead^2
+let poly_sq = poly_sq + onoise_total_r.xcomp.xpreamp.xru_r3.rbody^2 + onoise_total_r.xcomp.xpreamp.xru_r3.rhead^2
+
 let noise_mv = onoise_total/gain*1e3
-print noise_mv
+let noise_poly_mv = sqrt(poly_sq)/gain*1e3
+let noise_no_poly_mv = sqrt(onoise_total^2 - poly_sq)/gain*1e3
+if poly_sq > 0
+  print noise_mv noise_no_poly_mv noise_poly_mv
+else
+  echo error: no thermal noise from the poly resistors, so noise_mv would leave it out
+end
 .endc
 
 .end

@@ -24,6 +24,8 @@ namespace eval trim {
     variable span 40e-3           ;# first bracket half-width around the ideal threshold, V
     variable trimSpan 8e-3        ;# bracket width for the trimmed offsets, V
     variable widenings 2          ;# bracket doublings allowed before failing
+    variable endResolution 0.2e-3 ;# bisection interval at the ends of the range, V
+    variable endSpan 3e-3         ;# half-width of the bracket around a predicted offset, V
 }
 
 # ENVIRONMENT
@@ -185,9 +187,12 @@ proc trim::sweep {vin} {
 # The decision is 1 above the threshold. Where an end of the bracket does
 # not hold, that end is moved out by the bracket's width, a fixed number of
 # times, and then the run fails.
-proc trim::threshold {code low high} {
+proc trim::threshold {code low high {finest ""}} {
     variable resolution
     variable widenings
+    if {$finest eq ""} {
+        set finest $resolution
+    }
     for {set tries 0} {1} {incr tries} {
         set lowOk [expr {[decide $low $code] == 0}]
         set highOk [expr {[decide $high $code] == 1}]
@@ -206,7 +211,7 @@ proc trim::threshold {code low high} {
             set high [expr {$high + $width}]
         }
     }
-    while {$high - $low > $resolution} {
+    while {$high - $low > $finest} {
         set middle [expr {($low + $high) / 2}]
         if {[decide $middle $code]} {
             set high $middle
@@ -296,6 +301,10 @@ proc trim::search {} {
 
     repeatCheck $beforeBracket
 
+    variable measured $offsets
+    dict set measured 8 $before
+    variable flipCode $flip
+
     return [dict create \
         offset_before_mv [expr {abs($before) * 1e3}] \
         offset_after_mv [expr {abs($after) * 1e3}] \
@@ -305,4 +314,35 @@ proc trim::search {} {
         trim_flip $flip \
         trim_runs $runs \
         split_frames $splits]
+}
+
+# TRIM STEP AND RANGE
+# The offsets at 0111 and at both ends of the range, from the offsets that the
+# search has measured around the flip. The step 0111 to 1000 is bisected as
+# finely as the offsets, the ends of the range more coarsely. A prediction from
+# the step at the flip centres each bracket, which widens if it misses.
+proc trim::span {} {
+    variable measured
+    variable flipCode
+    variable resolution
+    variable endResolution
+    variable endSpan
+    set ideal [expr {32 * [setting SIGNOFF_VREF 0.9] / 64.0}]
+    set slope [expr {[dict get $measured [expr {$flipCode + 1}]] - [dict get $measured $flipCode]}]
+    if {$slope == 0} {
+        error "the two codes around the flip have the same offset, so the trim does not step"
+    }
+    foreach {code finest} [list 7 $resolution 0 $endResolution 15 $endResolution] {
+        if {[dict exists $measured $code]} {
+            continue
+        }
+        set guess [expr {$ideal + [dict get $measured $flipCode] + ($code - $flipCode) * $slope}]
+        set width [expr {$code == 7 ? $endSpan / 2 : $endSpan}]
+        dict set measured $code [expr {[threshold $code [expr {$guess - $width}] \
+            [expr {$guess + $width}] $finest] - $ideal}]
+    }
+    return [dict create \
+        trim_step_mv [expr {([dict get $measured 7] - [dict get $measured 8]) * 1e3}] \
+        trim_range_0000_mv [expr {[dict get $measured 0] * 1e3}] \
+        trim_range_1111_mv [expr {[dict get $measured 15] * 1e3}]]
 }

@@ -93,6 +93,27 @@ harness::equal "negative offset keeps its sign" {dict get [runSearch] offset_bef
 harness::equal "negative offset after trim" {dict get [runSearch] offset_after_mv} 0.1 0.05
 harness::equal "negative offset picks code 13" {dict get [runSearch] trim_code} 13
 
+# STEP AND RANGE ON A KNOWN COMPARATOR
+fakeComparator 7.3e-3 -3e-3
+runSearch
+set span [trim::span]
+harness::equal "step from 0111 to 1000" {dict get $span trim_step_mv} 3.0 0.1
+harness::equal "range end at 0000" {dict get $span trim_range_0000_mv} 31.3 0.2
+harness::equal "range end at 1111" {dict get $span trim_range_1111_mv} -13.7 0.2
+
+fakeComparator -12.4e-3 2.5e-3
+runSearch
+set span [trim::span]
+harness::equal "rising trim: step keeps its sign" {dict get $span trim_step_mv} -2.5 0.1
+harness::equal "rising trim: range end at 0000" {dict get $span trim_range_0000_mv} -32.4 0.2
+harness::equal "rising trim: range end at 1111" {dict get $span trim_range_1111_mv} 5.1 0.2
+
+harness::fails "a trim that does not step fails" {
+    set trim::measured [dict create 5 1e-3 6 1e-3 8 2e-3]
+    set trim::flipCode 5
+    trim::span
+} "*does not step*"
+
 # a trim whose carry from 0111 to 1000 is short: code 7 beats codes 8 and 9
 proc trim::simulate {frames} {
     set bits {}
@@ -106,6 +127,10 @@ proc trim::simulate {frames} {
 harness::equal "short carry: flip between codes 8 and 9" {dict get [runSearch] trim_flip} 8
 harness::equal "short carry: code beyond the flip is kept" {dict get [runSearch] trim_code} 7
 harness::equal "short carry: offset of that code" {dict get [runSearch] offset_after_signed_mv} 0.5 0.06
+harness::equal "short carry: step read at 0111, not predicted" {
+    runSearch
+    dict get [trim::span] trim_step_mv
+} -1.5 0.1
 
 proc trim::simulate {frames} {
     return [idealComparator $frames]
