@@ -1,7 +1,7 @@
 # Decision reading for the test-mode searches
 
 namespace eval decisions {
-    namespace export levels frame flip
+    namespace export levels frame
 }
 
 # LOG VALUES
@@ -49,31 +49,4 @@ proc decisions::frame {text names vdd {splitVar ""}} {
         set split [expr {[llength [lsort -unique $bits]] != 1}]
     }
     return [lindex $bits end]
-}
-
-# TRIM SWEEP FLIP
-# Returns the index i at which bits(i) != bits(i+1). Exactly one flip is
-# allowed, because a second one means the trim is not monotonic.
-proc decisions::flip {bits} {
-    if {[llength $bits] < 2} {
-        error "trim sweep has [llength $bits] decisions, too few to flip"
-    }
-    set flips {}
-    for {set i 0} {$i < [llength $bits] - 1} {incr i} {
-        set here [lindex $bits $i]
-        set next [lindex $bits [expr {$i + 1}]]
-        if {$here ni {0 1} || $next ni {0 1}} {
-            error "trim sweep holds a value that is not a decision: $bits"
-        }
-        if {$here != $next} {
-            lappend flips $i
-        }
-    }
-    if {[llength $flips] == 0} {
-        error "trim sweep has no flip (every code decides [lindex $bits 0]), so the trim range does not cover the offset"
-    }
-    if {[llength $flips] > 1} {
-        error "trim sweep flips [llength $flips] times: $bits"
-    }
-    return [lindex $flips 0]
 }

@@ -7,25 +7,26 @@ namespace eval trim {
     variable template [file join [file dirname [file normalize [info script]]] trim_step.sp]
     variable cache
     array set cache {}
+    variable brackets [dict create]
     variable runs 0
     variable splits 0
 
     # FRAME TIMING OF THE TEST DECK
     # Reset is released just after the first rising edge, so the next rising
-    # edge is R0 and the first frame's F0 is at 10 ns. The first frame warms
-    # up; each judged frame's decisions are read 2 ns after its registering
-    # edges F1 to F6.
+    # edge is R0 and the judged frame's F0 is at 10 ns. Its decisions are read
+    # 2 ns after the registering edges F1 and F2, and the run stops there.
     variable period 5e-9
     variable firstF0 10e-9
     variable readAfter 2e-9
+    variable strobes 2
 
     # SEARCH SETTINGS
-    variable resolution 0.1e-3    ;# final bisection interval, V
-    variable span 40e-3           ;# first bracket half-width around the ideal threshold, V
-    variable trimSpan 8e-3        ;# bracket width for the trimmed offsets, V
-    variable widenings 2          ;# bracket doublings allowed before failing
-    variable endResolution 0.2e-3 ;# bisection interval at the ends of the range, V
-    variable endSpan 3e-3         ;# half-width of the bracket around a predicted offset, V
+    variable resolution 0.1e-3       ;# final bisection interval of the trimmed offsets, V
+    variable trimSpan 6.4e-3         ;# bracket width for the codes around the flip, V
+    variable widenings 2             ;# bracket widenings allowed before failing
+    variable beforeResolution 0.4e-3 ;# bisection interval of the offset at the default code, V
+    variable endResolution 0.2e-3    ;# bisection interval at the ends of the range, V
+    variable endSpan 3.2e-3          ;# half-width of the bracket around a predicted offset, V
 }
 
 # ENVIRONMENT
@@ -39,90 +40,55 @@ proc trim::setting {name {default ""}} {
     error "$name is not set"
 }
 
-proc trim::frameF0 {frame} {
-    variable period
-    variable firstF0
-    return [expr {$firstF0 + 7 * $period * ($frame - 1)}]
-}
-
 # DECK
-# frames is a list of {vin code} pairs, one for each judged frame. The
-# warm-up frame takes the first pair. The input moves 2 ns after the F0 of
-# the frame before, while the switch is open, and the trim code 1 ns after
-# that frame's F6, once its last decision is registered.
-proc trim::deck {frames} {
+# One frame at a fixed input and trim code, the first after reset. Its first
+# strobe follows the DAC step, the second follows a decision at the same
+# input, as the later bit cycles of a conversion do.
+proc trim::deck {vin code} {
     variable template
     variable root
     variable period
+    variable firstF0
     variable readAfter
+    variable strobes
     set vdd [setting SIGNOFF_VDD]
     set fd [open $template]
     set text [read $fd]
     close $fd
 
-    set levels [linsert $frames 0 [lindex $frames 0]]
-    set vinPoints [list 0 [lindex $levels 0 0]]
-    set trimPoints {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend trimPoints [list 0 [expr {(([lindex $levels 0 1] >> $bit) & 1) ? $vdd : 0}]]
-    }
-    for {set frame 2} {$frame <= [llength $levels]} {incr frame} {
-        lassign [lindex $levels [expr {$frame - 2}]] oldVin oldCode
-        lassign [lindex $levels [expr {$frame - 1}]] newVin newCode
-        set vinStep [expr {[frameF0 [expr {$frame - 1}]] + 2e-9}]
-        lappend vinPoints $vinStep $oldVin [expr {$vinStep + 1e-9}] $newVin
-        set trimStep [expr {[frameF0 [expr {$frame - 1}]] + 6 * $period + 1e-9}]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set old [expr {(($oldCode >> $bit) & 1) ? $vdd : 0}]
-            set new [expr {(($newCode >> $bit) & 1) ? $vdd : 0}]
-            lset trimPoints $bit [concat [lindex $trimPoints $bit] \
-                $trimStep $old [expr {$trimStep + 0.05e-9}] $new]
-        }
-    }
-
     set measures {}
-    for {set frame 2} {$frame <= [llength $levels]} {incr frame} {
-        for {set k 1} {$k <= 6} {incr k} {
-            set t [expr {[frameF0 $frame] + $k * $period + $readAfter}]
-            append measures [format ".meas tran f%dq%d find v(cmp_q) at=%.4fn\n" \
-                $frame $k [expr {$t * 1e9}]]
-        }
+    for {set k 1} {$k <= $strobes} {incr k} {
+        set t [expr {$firstF0 + $k * $period + $readAfter}]
+        append measures [format ".meas tran q%d find v(cmp_q) at=%.4fn\n" $k [expr {$t * 1e9}]]
     }
-    set stop [expr {[frameF0 [llength $levels]] + 6 * $period + $readAfter + 0.5e-9}]
+    set stop [expr {$firstF0 + $strobes * $period + $readAfter + 0.5e-9}]
 
     set map [list \
         @HEADER@ [setting SIGNOFF_HEADER] \
         @NETLIST@ [setting SIGNOFF_NETLIST] \
         @ROOT@ $root \
-        @VIN@ "pwl([pwl $vinPoints])" \
+        @VIN@ [format %.7f $vin] \
         @STOP@ [format %.2fn [expr {$stop * 1e9}]] \
         @MEASURES@ $measures]
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend map @TRIM$bit@ "pwl([pwl [lindex $trimPoints $bit]])"
+        lappend map @TRIM$bit@ [expr {(($code >> $bit) & 1) ? $vdd : 0}]
     }
     return [string map $map $text]
 }
 
-proc trim::pwl {points} {
-    set text {}
-    foreach {t v} $points {
-        append text [format " %.4gn %.6g" [expr {$t * 1e9}] $v]
-    }
-    return [string trim $text]
-}
-
 # SIMULATION
 # A fresh batch run of the same seeded header and netlist, so the mismatch
-# draw is the same in every run of one sample. Returns one decision for each
-# judged frame.
-proc trim::simulate {frames} {
+# draw is the same in every run of one sample. The last strobe decides, and
+# a frame whose strobes differ is counted.
+proc trim::simulate {vin code} {
     variable runs
     variable splits
+    variable strobes
     set dir [setting SIGNOFF_DIR]
     incr runs
     set name [file join $dir [format "step%03d" $runs]]
     set fd [open $name.sp w]
-    puts $fd [deck $frames]
+    puts $fd [deck $vin $code]
     close $fd
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         error "ngspice failed on [file tail $name].sp: $message"
@@ -131,16 +97,13 @@ proc trim::simulate {frames} {
     set text [read $fd]
     close $fd
     checkLog $text [file tail $name].log
-    set bits {}
-    for {set frame 2} {$frame <= [llength $frames] + 1} {incr frame} {
-        set names {}
-        for {set k 1} {$k <= 6} {incr k} {
-            lappend names f${frame}q$k
-        }
-        lappend bits [decisions::frame $text $names [setting SIGNOFF_VDD] split]
-        incr splits $split
+    set names {}
+    for {set k 1} {$k <= $strobes} {incr k} {
+        lappend names q$k
     }
-    return $bits
+    set bit [decisions::frame $text $names [setting SIGNOFF_VDD] split]
+    incr splits $split
+    return $bit
 }
 
 # LOG CHECK
@@ -159,28 +122,9 @@ proc trim::decide {vin code} {
     variable cache
     set key [format "%.7f/%d" $vin $code]
     if {![info exists cache($key)]} {
-        set cache($key) [lindex [simulate [list [list $vin $code]]] 0]
+        set cache($key) [simulate $vin $code]
     }
     return $cache($key)
-}
-
-# TRIM SWEEP, one frame for each code in a single run
-# Within a fraction of a millivolt of the threshold a decision can depend on
-# the frames before it, so a sweep never replaces a decision taken alone.
-proc trim::sweep {vin} {
-    variable cache
-    set frames {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend frames [list $vin $code]
-    }
-    set bits [simulate $frames]
-    for {set code 0} {$code < 16} {incr code} {
-        set key [format "%.7f/%d" $vin $code]
-        if {![info exists cache($key)]} {
-            set cache($key) [lindex $bits $code]
-        }
-    }
-    return $bits
 }
 
 # THRESHOLD BY BISECTION
@@ -190,6 +134,7 @@ proc trim::sweep {vin} {
 proc trim::threshold {code low high {finest ""}} {
     variable resolution
     variable widenings
+    variable brackets
     if {$finest eq ""} {
         set finest $resolution
     }
@@ -219,50 +164,76 @@ proc trim::threshold {code low high {finest ""}} {
             set low $middle
         }
     }
-    variable lastBracket [list $low $high $code]
+    dict set brackets $code [list $low $high]
     return [expr {($low + $high) / 2}]
 }
 
+# PREDICTED THRESHOLD
+# Bisected in a bracket centred on the offset that the step at the flip
+# predicts for that code, which widens if the prediction misses.
+proc trim::predicted {code width finest} {
+    variable measured
+    variable flipCode
+    set ideal [expr {32 * [setting SIGNOFF_VREF 0.9] / 64.0}]
+    set slope [expr {[dict get $measured [expr {$flipCode + 1}]] - [dict get $measured $flipCode]}]
+    if {$slope == 0} {
+        error "the two codes around the flip have the same offset, so the trim does not step"
+    }
+    set guess [expr {$ideal + [dict get $measured $flipCode] + ($code - $flipCode) * $slope}]
+    return [expr {[threshold $code [expr {$guess - $width}] [expr {$guess + $width}] $finest] - $ideal}]
+}
+
 # REPEATED DRAW
-# Runs the two ends of a final bracket again, past the cache. A different
-# decision means the seed did not repeat the mismatch draw, which would make
-# every step of the search compare a different circuit.
-proc trim::repeatCheck {bracket} {
+# Runs the upper end of the kept code's final bracket again, past the cache.
+# A different decision means the seed did not repeat the mismatch draw, which
+# would make every step of the search compare a different circuit.
+proc trim::repeatCheck {code} {
     variable cache
-    lassign $bracket low high code
-    foreach vin [list $low $high] {
-        set key [format "%.7f/%d" $vin $code]
-        set first $cache($key)
-        if {[lindex [simulate [list [list $vin $code]]] 0] != $first} {
-            error [format "a second run at %.4f mV, trim code %d, decided differently" \
-                [expr {$vin * 1e3}] $code]
-        }
+    variable brackets
+    set high [lindex [dict get $brackets $code] 1]
+    set first $cache([format "%.7f/%d" $high $code])
+    if {[simulate $high $code] != $first} {
+        error [format "a second run at %.4f mV, trim code %d, decided differently" \
+            [expr {$high * 1e3}] $code]
     }
 }
 
 # SEARCH
 proc trim::search {} {
     variable root
-    variable span
     variable trimSpan
+    variable beforeResolution
+    variable endSpan
     variable runs
     variable splits
-    variable lastBracket
+    variable measured
+    variable flipCode
     # ngspice waits for ever on a missing co-simulation file, so check first
     if {![file exists [file join $root build sar_ctrl]]} {
         error "build/sar_ctrl is missing: run make ctrl first"
     }
     set ideal [expr {32 * [setting SIGNOFF_VREF 0.9] / 64.0}]
 
-    # offset at the default code 1000
-    set before [expr {[threshold 8 [expr {$ideal - $span}] [expr {$ideal + $span}]] - $ideal}]
-    set beforeBracket $lastBracket
-
-    # code sweep at the ideal threshold
-    set flip [decisions::flip [sweep $ideal]]
+    # flip code at the ideal threshold, by bisection over the codes once the
+    # two ends of the range decide apart
+    set lowEnd [decide $ideal 0]
+    if {[decide $ideal 15] == $lowEnd} {
+        error "every trim code decides $lowEnd at the ideal threshold, so the trim range does not cover the offset"
+    }
+    set lowCode 0
+    set highCode 15
+    while {$highCode - $lowCode > 1} {
+        set middle [expr {($lowCode + $highCode) / 2}]
+        if {[decide $ideal $middle] == $lowEnd} {
+            set lowCode $middle
+        } else {
+            set highCode $middle
+        }
+    }
+    set flip $lowCode
 
     # the two codes around the flip; each threshold lies on the side of the
-    # ideal that its sweep decision gives
+    # ideal that its decision there gives
     set offsets [dict create]
     foreach code [list $flip [expr {$flip + 1}]] {
         if {[decide $ideal $code]} {
@@ -276,13 +247,17 @@ proc trim::search {} {
     }
     set best [tcl::mathfunc::min {*}[lmap value [dict values $offsets] {expr {abs($value)}}]]
 
-    # one code beyond each; a single run at the best offset's distance shows
-    # whether its threshold is any closer, and only then is it bisected
-    foreach code [list [expr {$flip - 1}] [expr {$flip + 2}]] {
+    # one code beyond each, which must decide as its neighbour does; a single
+    # run at the best offset's distance shows whether its threshold is any
+    # closer, and only then is it bisected
+    foreach {code neighbour} [list [expr {$flip - 1}] $flip [expr {$flip + 2}] [expr {$flip + 1}]] {
         if {$code < 0 || $code > 15} {
             continue
         }
         set above [decide $ideal $code]
+        if {$above != [decide $ideal $neighbour]} {
+            error "trim code $code decides $above at the ideal threshold, against its neighbour $neighbour, so the trim is not monotonic"
+        }
         set probe [expr {$above ? $ideal - $best : $ideal + $best}]
         if {[decide $probe $code] == $above} {
             continue
@@ -298,12 +273,16 @@ proc trim::search {} {
         }
     }
     set after [dict get $offsets $bestCode]
+    set measured $offsets
+    set flipCode $flip
 
-    repeatCheck $beforeBracket
+    # offset at the default code 1000, more coarsely
+    if {![dict exists $measured 8]} {
+        dict set measured 8 [predicted 8 $endSpan $beforeResolution]
+    }
+    set before [dict get $measured 8]
 
-    variable measured $offsets
-    dict set measured 8 $before
-    variable flipCode $flip
+    repeatCheck $bestCode
 
     return [dict create \
         offset_before_mv [expr {abs($before) * 1e3}] \
@@ -316,30 +295,38 @@ proc trim::search {} {
         split_frames $splits]
 }
 
+# REFINED THRESHOLD
+# Bisects a measured code's final bracket further, from its cached ends.
+proc trim::refine {code finest} {
+    variable brackets
+    variable measured
+    set ideal [expr {32 * [setting SIGNOFF_VREF 0.9] / 64.0}]
+    if {![dict exists $brackets $code]} {
+        return [dict get $measured $code]
+    }
+    lassign [dict get $brackets $code] low high
+    if {$high - $low <= $finest} {
+        return [dict get $measured $code]
+    }
+    return [expr {[threshold $code $low $high $finest] - $ideal}]
+}
+
 # TRIM STEP AND RANGE
 # The offsets at 0111 and at both ends of the range, from the offsets that the
 # search has measured around the flip. The step 0111 to 1000 is bisected as
-# finely as the offsets, the ends of the range more coarsely. A prediction from
-# the step at the flip centres each bracket, which widens if it misses.
+# finely as the trimmed offsets, the ends of the range more coarsely.
 proc trim::span {} {
     variable measured
-    variable flipCode
     variable resolution
     variable endResolution
     variable endSpan
-    set ideal [expr {32 * [setting SIGNOFF_VREF 0.9] / 64.0}]
-    set slope [expr {[dict get $measured [expr {$flipCode + 1}]] - [dict get $measured $flipCode]}]
-    if {$slope == 0} {
-        error "the two codes around the flip have the same offset, so the trim does not step"
-    }
-    foreach {code finest} [list 7 $resolution 0 $endResolution 15 $endResolution] {
+    foreach {code finest width} [list 7 $resolution [expr {$endSpan / 2}] 8 $resolution $endSpan \
+            0 $endResolution $endSpan 15 $endResolution $endSpan] {
         if {[dict exists $measured $code]} {
-            continue
+            dict set measured $code [refine $code $finest]
+        } else {
+            dict set measured $code [predicted $code $width $finest]
         }
-        set guess [expr {$ideal + [dict get $measured $flipCode] + ($code - $flipCode) * $slope}]
-        set width [expr {$code == 7 ? $endSpan / 2 : $endSpan}]
-        dict set measured $code [expr {[threshold $code [expr {$guess - $width}] \
-            [expr {$guess + $width}] $finest] - $ideal}]
     }
     return [dict create \
         trim_step_mv [expr {([dict get $measured 7] - [dict get $measured 8]) * 1e3}] \

@@ -1,6 +1,9 @@
-* trim search step: test mode at T = 32, fixed input and trim code
+* trim search step: test mode at T = 32, fixed input and trim code, schematic of dac_core
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/circuits/sample_switch.spice
+.include @ROOT@/circuits/split_array.spice
+.include @ROOT@/circuits/bp_drivers.spice
 .include @ROOT@/circuits/dac_core.spice
 .include @ROOT@/circuits/comparator.spice
 .include @ROOT@/circuits/channel.spice

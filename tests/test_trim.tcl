@@ -40,56 +40,36 @@ harness::fails "second analysis in the log fails" {
     trim::checkLog [harness::readCase trim_log_rerun.log] step001.log
 } "*can not be reused*"
 
-# FLIP FINDER
-harness::equal "rising sweep flips at its known index" {
-    decisions::flip {0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1}
-} 10
-harness::equal "falling sweep flips at its known index" {
-    decisions::flip {1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0}
-} 2
-harness::fails "sweep with no flip fails" {
-    decisions::flip {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
-} "*no flip*"
-harness::fails "sweep with two flips fails" {
-    decisions::flip {0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0}
-} "*flips 2 times*"
-harness::fails "sweep with a missing frame fails" {
-    decisions::flip {0 0 0 {} 1 1 1 1 1 1 1 1 1 1 1 1}
-} "*not a decision*"
-
 # SEARCH ON A KNOWN COMPARATOR
 # The simulated decision is replaced by an ideal comparator whose
 # threshold moves by a fixed step per trim code.
 proc fakeComparator {offset step {polarity 1}} {
     set ::fake [list $offset $step $polarity]
 }
-proc idealComparator {frames} {
+proc idealComparator {vin code} {
     lassign $::fake offset step polarity
-    set bits {}
-    foreach frame $frames {
-        lassign $frame vin code
-        set threshold [expr {0.45 + $offset + $step * ($code - 8)}]
-        lappend bits [expr {$polarity > 0 ? $vin > $threshold : $vin < $threshold}]
-    }
-    return $bits
+    set threshold [expr {0.45 + $offset + $step * ($code - 8)}]
+    return [expr {$polarity > 0 ? $vin > $threshold : $vin < $threshold}]
 }
-proc trim::simulate {frames} {
-    return [idealComparator $frames]
+proc trim::simulate {vin code} {
+    return [idealComparator $vin $code]
 }
 proc runSearch {} {
     array unset trim::cache
+    set trim::brackets [dict create]
     set ::env(SIGNOFF_VREF) 0.9
     return [trim::search]
 }
 
 fakeComparator 7.3e-3 -3e-3
-harness::equal "positive offset before trim" {dict get [runSearch] offset_before_mv} 7.3 0.05
+# the default code is bisected to 0.4 mV, the kept code to 0.1 mV
+harness::equal "positive offset before trim" {dict get [runSearch] offset_before_mv} 7.3 0.2
 harness::equal "positive offset after trim" {dict get [runSearch] offset_after_mv} 1.3 0.05
 harness::equal "positive offset picks code 10" {dict get [runSearch] trim_code} 10
 
 fakeComparator -12.4e-3 2.5e-3
-harness::equal "negative offset before trim" {dict get [runSearch] offset_before_mv} 12.4 0.05
-harness::equal "negative offset keeps its sign" {dict get [runSearch] offset_before_signed_mv} -12.4 0.05
+harness::equal "negative offset before trim" {dict get [runSearch] offset_before_mv} 12.4 0.2
+harness::equal "negative offset keeps its sign" {dict get [runSearch] offset_before_signed_mv} -12.4 0.2
 harness::equal "negative offset after trim" {dict get [runSearch] offset_after_mv} 0.1 0.05
 harness::equal "negative offset picks code 13" {dict get [runSearch] trim_code} 13
 
@@ -115,14 +95,9 @@ harness::fails "a trim that does not step fails" {
 } "*does not step*"
 
 # a trim whose carry from 0111 to 1000 is short: code 7 beats codes 8 and 9
-proc trim::simulate {frames} {
-    set bits {}
-    foreach frame $frames {
-        lassign $frame vin code
-        set shift [dict get {0 21 1 18 2 15 3 12 4 9 5 6 6 3.5 7 -3.5 8 -2 9 -5 10 -8 11 -11 12 -14 13 -17 14 -20 15 -23} $code]
-        lappend bits [expr {$vin > 0.45 + 4e-3 + $shift * 1e-3}]
-    }
-    return $bits
+proc trim::simulate {vin code} {
+    set shift [dict get {0 21 1 18 2 15 3 12 4 9 5 6 6 3.5 7 -3.5 8 -2 9 -5 10 -8 11 -11 12 -14 13 -17 14 -20 15 -23} $code]
+    return [expr {$vin > 0.45 + 4e-3 + $shift * 1e-3}]
 }
 harness::equal "short carry: flip between codes 8 and 9" {dict get [runSearch] trim_flip} 8
 harness::equal "short carry: code beyond the flip is kept" {dict get [runSearch] trim_code} 7
@@ -132,70 +107,74 @@ harness::equal "short carry: step read at 0111, not predicted" {
     dict get [trim::span] trim_step_mv
 } -1.5 0.1
 
-proc trim::simulate {frames} {
-    return [idealComparator $frames]
+# a trim that turns back beside the flip: code 7 decides like code 9
+proc trim::simulate {vin code} {
+    set shift [dict get {0 21 1 18 2 15 3 12 4 9 5 6 6 3 7 -6 8 1.5 9 -4 10 -7 11 -10 12 -13 13 -16 14 -19 15 -22} $code]
+    return [expr {$vin > 0.45 + $shift * 1e-3}]
 }
-
-# a sweep frame at the ideal input decides against the lone runs, as the
-# latch's history can make it do within a fraction of a millivolt
-fakeComparator 0.0 -3e-3
-proc trim::simulate {frames} {
-    set bits [idealComparator $frames]
-    if {[llength $frames] > 1} {
-        lset bits 8 [expr {![lindex $bits 8]}]
-    }
-    return $bits
-}
-harness::equal "history in the sweep leaves the repeated draw alone" {dict get [runSearch] offset_before_mv} 0.0 0.06
+harness::fails "a trim that is not monotonic beside the flip fails" {runSearch} "*not monotonic*"
 
 # a mismatch draw that changes from run to run: a lone run repeated at the
 # same input and code decides the other way
+fakeComparator 0.0 -3e-3
 array set ::seen {}
-proc trim::simulate {frames} {
-    set bits [idealComparator $frames]
-    if {[llength $frames] == 1} {
-        if {[info exists ::seen($frames)]} {
-            lset bits 0 [expr {![lindex $bits 0]}]
-        }
-        set ::seen($frames) 1
+proc trim::simulate {vin code} {
+    set bit [idealComparator $vin $code]
+    if {[info exists ::seen($vin/$code)]} {
+        set bit [expr {!$bit}]
     }
-    return $bits
+    set ::seen($vin/$code) 1
+    return $bit
 }
 harness::fails "a draw that changes between runs fails" {runSearch} "*second run*decided differently*"
-proc trim::simulate {frames} {
-    return [idealComparator $frames]
+proc trim::simulate {vin code} {
+    return [idealComparator $vin $code]
 }
 
 fakeComparator 60e-3 -3e-3
-harness::fails "offset beyond the trim range fails" {runSearch} "*no flip*"
+harness::fails "offset beyond the trim range fails" {runSearch} "*does not cover the offset*"
 
 fakeComparator 2e-3 -3e-3 -1
 harness::fails "inverted decision fails" {runSearch} "*no decision flip*"
 
-fakeComparator 400e-3 -3e-3
-harness::fails "offset beyond the search bracket fails" {runSearch} "*no decision flip*"
+# the default code sits 60 mV below the line through the codes at the flip
+proc trim::simulate {vin code} {
+    set shift [expr {$code == 8 ? -60.0 : -3.0 * ($code - 6)}]
+    return [expr {$vin > 0.45 + 1e-3 + $shift * 1e-3}]
+}
+harness::fails "a default code beyond the widened bracket fails" {runSearch} "*no decision flip*trim code 8*"
+proc trim::simulate {vin code} {
+    return [idealComparator $vin $code]
+}
 
 # DECK TEXT
 set ::env(SIGNOFF_VDD) 1.62
 set ::env(SIGNOFF_HEADER) /run/header.spice
 set ::env(SIGNOFF_NETLIST) /run/cells.spice
-set text [trim::deck {{0.451 9} {0.452 6}}]
-harness::equal "deck reads three judged-frame strobes late enough" {
-    regexp {f3q6 find v\(cmp_q\) at=(\S+)n} $text -> at
+set text [trim::deck 0.4512 9]
+harness::equal "deck reads the second strobe after F2" {
+    regexp {q2 find v\(cmp_q\) at=(\S+)n} $text -> at
     set at
-} 112.0000
-harness::equal "deck steps vin while the switch is open" {
-    regexp {vlevel vin_source 0 pwl\(([^)]*)\)} $text -> points
-    set points
-} "0n 0.451 12n 0.451 13n 0.451 47n 0.451 48n 0.452"
-harness::equal "deck sets trim bit 3 of code 9 high, then low for code 6" {
-    regexp {vtrim3 trim3_pin 0 pwl\(([^)]*)\)} $text -> points
-    set points
-} "0n 1.62 41n 1.62 41.05n 1.62 76n 1.62 76.05n 0"
-harness::equal "deck sets trim bit 1 low for code 9, high for code 6" {
-    regexp {vtrim1 trim1_pin 0 pwl\(([^)]*)\)} $text -> points
-    set points
-} "0n 0 41n 0 41.05n 0 76n 0 76.05n 1.62"
+} 22.0000
+harness::equal "deck reads no third strobe" {regexp {q3 find} $text} 0
+harness::equal "deck stops after the last read" {
+    regexp {\.tran 100p (\S+)n} $text -> stop
+    set stop
+} 22.50
+harness::equal "deck holds the input" {
+    regexp {vlevel vin_source 0 (\S+)} $text -> level
+    set level
+} 0.4512000
+harness::equal "deck sets trim bits 3 and 0 of code 9 high" {
+    regexp {vtrim3 trim3_pin 0 (\S+)} $text -> bit3
+    regexp {vtrim0 trim0_pin 0 (\S+)} $text -> bit0
+    list $bit3 $bit0
+} {1.62 1.62}
+harness::equal "deck sets trim bits 2 and 1 of code 9 low" {
+    regexp {vtrim2 trim2_pin 0 (\S+)} $text -> bit2
+    regexp {vtrim1 trim1_pin 0 (\S+)} $text -> bit1
+    list $bit2 $bit1
+} {0 0}
 harness::equal "deck includes the seeded header" {
     expr {[string first ".include /run/header.spice" $text] >= 0}
 } 1
