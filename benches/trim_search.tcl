@@ -156,7 +156,9 @@ proc trim::threshold {code low high {finest ""}} {
             set high [expr {$high + $width}]
         }
     }
-    while {$high - $low > $finest} {
+    # a bracket halved down to the resolution must not take one more step
+    # for a rounding error
+    while {$high - $low > $finest * 1.001} {
         set middle [expr {($low + $high) / 2}]
         if {[decide $middle $code]} {
             set high $middle
@@ -305,7 +307,7 @@ proc trim::refine {code finest} {
         return [dict get $measured $code]
     }
     lassign [dict get $brackets $code] low high
-    if {$high - $low <= $finest} {
+    if {$high - $low <= $finest * 1.001} {
         return [dict get $measured $code]
     }
     return [expr {[threshold $code $low $high $finest] - $ideal}]

@@ -147,6 +147,32 @@ proc trim::simulate {vin code} {
     return [idealComparator $vin $code]
 }
 
+# BISECTION COUNT
+# A 6.4 mV bracket reaches 0.1 mV in six halvings after its two ends, and
+# 0.4 mV in four, also where the bracket's ends carry rounding errors.
+fakeComparator 1.3e-3 -3e-3
+array unset trim::cache
+set ::calls 0
+proc trim::simulate {vin code} {
+    incr ::calls
+    return [idealComparator $vin $code]
+}
+harness::equal "a bracket halved to the resolution takes six steps after its ends" {
+    trim::threshold 8 0.45 0.4564
+    set ::calls
+} 8
+harness::equal "a predicted bracket halved to 0.4 mV takes four steps after its ends" {
+    fakeComparator 7.1e-3 -3e-3
+    array unset trim::cache
+    set ::calls 0
+    set guess [expr {0.45 + 0.35e-3 + (8 - 10) * (-3.05e-3 - 0.35e-3)}]
+    trim::threshold 8 [expr {$guess - 3.2e-3}] [expr {$guess + 3.2e-3}] 0.4e-3
+    set ::calls
+} 6
+proc trim::simulate {vin code} {
+    return [idealComparator $vin $code]
+}
+
 # DECK TEXT
 set ::env(SIGNOFF_VDD) 1.62
 set ::env(SIGNOFF_HEADER) /run/header.spice
