@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it. Findings R1 to R8 came from the first review and C1 to C3 from a second reading of the plan. Severity is what the finding would cost if left alone. The last column names the bench or run that now covers it, or why it is still open. Figures are from the sign-off run of this commit unless a column says otherwise.
+The channel plan was reviewed before design work by reviewers who had no part in it. Findings R1 to R8 came from the first review and C1 to C3 from a second reading of the plan. The first transistor channel was then reviewed as it ran (D1 to D7), and the change of switch and timing that followed was read once more (S1 to S5). Severity is what the finding would cost if left alone. The fix column describes the circuit as built and says where it departs from the fix first proposed. A failing case keeps the figures of the run that showed it. Today's figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -15,55 +15,115 @@ The channel plan was reviewed before design work by reviewers who had no part in
    * - R1
      - At ss_cold the clock buffer, register and pre-driver leave about 0.5 ns of the 2.5 ns clock-low half for the MSB step to settle, so a mid-scale input reads d5 = 0 while msb_settle still passes.
      - misses a binding row
-     - A fixed strobe delay after the rising edge moves time to the DAC. Each plate has its own tapered pre-driver, the armed switch opens on F0 itself, and the controller's bridge delays follow the corner.
-     - strobe_margin_ns at every corner (project row strobe_margin), msb_settle and conversion. The Liberty delay of the controller at ss_cold is 1.27 ns, more than the 0.9 ns planned, and strobe_margin at ss_cold is -0.80 ns, so this finding is still open there and listed in signoff/pending.
+     - A fixed strobe delay after the rising edge moves time from the latch to the DAC. It is about 1.5 ns at ss_cold, set by a NAND and five loaded inverters in the strobe buffer, and was lengthened because the kit's Liberty gives 1.27 ns of controller delay at ss_cold against the 0.9 ns planned. Each plate has its own tapered pre-driver, the switch opens on F0 itself, and the controller's bridge delays follow the corner.
+     - strobe_margin and latch_margin at every corner (channel bench), msb_settle on the extracted dac_core at ss_cold, and conversion. See the README's results table.
    * - R2
      - The top-plate parasitic of 2 to 5 % of the array against a one-unit termination moves the bottom code by up to 2 LSB at ff_hot and clips a full-scale sine.
      - misses a binding row
-     - The main termination is what is left of one unit after the parasitic, which is budgeted item by item. SNDR is taken at -1 dBFS.
-     - The channel codes at n = 2 and n = 61 are the first two frames of the channel bench (both exact at tt and ff_hot). The parasitic is itemised in doc/design_notes.md. The termination is omitted because the parasitic already reaches about one unit. The weight bench and the SNDR row belong to the model, not built yet.
+     - The main termination is omitted, because the open switch, the preamplifier input and the drawn wiring already exceed one unit at every corner. The non-switching capacitance is budgeted at 2.5 units at most (S3), which keeps the ends of the range within 0.75 LSB once the trim centres mid-scale. SNDR is to be taken at -1 dBFS.
+     - top_plate_parasitic at every corner (topcap bench on the extracted core), and conversion at every corner, whose first two frames are n = 2 and n = 61. The SNDR row belongs to the model, which is not built yet.
    * - R3
      - A switch wide enough to track dumps enough charge at ff_hot to read codes 56 and 61 two codes high, and the pedestal at T = 32 eats the trim range.
      - misses a binding row
-     - Half-size dummies on the top-plate side driven in antiphase. The switch bench measures pedestal against input and the trim range covers it.
-     - switch bench, pedestal_mv at every corner (project row switch_pedestal: -0.35, -0.24 and -0.49 mV at tt, ss_cold and ff_hot), and offset_trimmed.
+     - Built with one NMOS dummy a third the size of the switch NMOS, driven by gate_p and placed in the plain substrate, instead of the planned half-size dummies on both devices. The PMOS charge covers the rest of the NMOS charge from mid-range up. There is no PMOS dummy, because one that is on in hold adds about 10 fF at ff_hot. The trim range is sized from the pedestal at T = 32 (S4).
+     - switch_pedestal at every corner (switch bench, inputs 0, 0.45 and 0.9 V), the trim step and range printed by the trim bench, and offset_trimmed.
    * - R4
      - A stale measure or a sweep with no flip moves the chosen trim code by one and leaves a full step of offset.
      - misses a binding row
-     - Decisions are read from saved vectors, a missing or mid-level value fails, exactly one flip is required, and offsets are measured at the codes around the flip and one beyond each.
-     - tests/test_trim.tcl: a known sequence gives its flip, and a sweep with no flip, one with two flips, a missing frame, a mid-level value and a garbled value each fail with a clear message.
+     - Decisions are read from saved vectors, and a missing, mid-level or garbled value fails the run. The two ends of the trim range must decide apart at the ideal threshold. The flip code is then found by bisection over the codes, and the code beyond each side of the flip must decide as its neighbour does, or the trim is reported as not monotonic. Offsets are bisected at the two codes around the flip, and at the code beyond each where a single run shows it could be closer.
+     - tests/test_trim.tcl. A known comparator gives its flip, offsets and step in both trim directions, and a trim with a short carry keeps the code beyond the flip. A missing, mid-level or garbled decision, a second analysis in one log, an offset beyond the range, an inverted decision, a trim that turns back beside the flip and a draw that changes between runs each fail with a clear message.
    * - R5
      - Thirty trim searches of about 28 dependent transients each overrun the CI time.
      - margin (CI time)
-     - Fresh batch runs through the sign-off header, a short frame each, and one run for the whole code sweep.
-     - The trim bench runs about 33 transients a sample in about 7 minutes on one core. Every search repeats the two ends of its first final bracket in fresh runs and fails if a decision differs, which shows that the same seed gives the same draw. The CI wall time is in the README.
+     - Every run is a fresh batch run through the sign-off header with one short frame, the first after reset, whose second strobe decides. The search runs on the schematic of dac_core, where offset_trimmed is judged, because the extracted core simulates about seven times slower. The flip is bisected over the codes rather than swept over 16 frames, and the offset at the default code 1000 is bisected to 0.4 mV in a bracket predicted from the codes at the flip. A step takes about 7 s instead of about 27 s.
+     - The CI wall time in the README. Each search runs the upper end of the kept code's final bracket again past its cache and fails if the decision differs, which shows that the seed repeats the mismatch draw.
    * - R6
      - The reference input behind 10 ns with about 1 pF holds a 5 mV kick from the preamplifier, which depends on the decision history.
      - margin
-     - vref_cmp has at least 10 pF.
-     - The comparator bench takes the 2 mV decision straight after a full-scale decision of the opposite sign, in both polarities.
+     - vref_cmp is fed through about 11 kohm and decoupled by about 11 pF.
+     - The comparator bench takes the 2 mV decision straight after a full-scale decision of the opposite sign, in both polarities, and prints the kick left on the reference (kickback_mv). decision at ss_cold.
    * - R7
      - The 16-unit pull-up needs about 58 um, and one buffer takes up to 1.2 ns to turn it on, while a 10 pF decoupling rings after a 55 mV droop.
      - margin on msb_settle
-     - Tapered pre-drivers and at least 20 pF on vref_drv.
-     - msb_settle (dac_step bench), strobe_margin_ns.
+     - Tapered pre-drivers, and output stages of 5 um of low-Vt PMOS and 1 um of NMOS a unit, sized for the drawn feeds. The drive stages were widened once the core was extracted (see the design notes). vref_drv is decoupled by 3200 um2 of MOS gate, drawn as 21 long fingers.
+     - msb_settle on the extracted dac_core at ss_cold (`signoff run` on the dac_core configuration), and strobe_margin.
    * - R8
      - A low-Vt switch NMOS at ff_hot could leak up to 2 uA with 1.35 V across it.
      - misses a binding row if high
-     - 0.2 uA leakage budget, regular Vt if the low-Vt device leaks more.
-     - switch bench, leak_na at every corner (project row switch_leakage: 3.8 nA at ff_hot). The low-Vt device stays.
+     - 0.2 uA leakage budget, regular Vt if the low-Vt device leaks more. The low-Vt NMOS stays.
+     - switch_leakage at every corner (switch_open bench on the switch schematic, up to 1.35 V across it in either direction).
    * - C1
      - A rising input staircase hides incomplete tracking. With tau of 1.2 ns at ss_cold a step from code 2 to code 61 is 2 LSB short, while 5 LSB steps pass.
      - misses a binding row
-     - The twelve inputs are applied alternately from the low and high ends (2, 61, 7, 56 and so on).
-     - Channel bench. The case held: at ss_cold the frames at codes 61, 56, 50 and 45 read 53, 52, 48 and 44, so the row conversion is unmet there and listed in signoff/pending. The model runs, which must use the same order, are not built yet.
+     - The twelve inputs are applied alternately from the low and high ends (2, 61, 7, 56 and so on). The case held on the first channel, and the switch was rebuilt for it (D1).
+     - conversion at every corner (channel bench on the extracted core). On the first channel the frames at codes 61, 56, 50 and 45 read 53, 52, 48 and 44 at ss_cold. The model runs, which must use the same order, are not built yet.
    * - C2
      - Test mode did not say when the input is sampled, so a tester could trim against droop of a held sample, or read a stale or false decision at F0.
      - margin
      - Test mode resamples every seven-cycle frame, applies the pattern at F0 and never strobes at R0, so cmp_q repeats the last decision at F0.
-     - Controller testbench (test-mode threshold of every T), and the trim bench, which reads all six decisions of the second frame of each run.
+     - Controller testbench (both sides of the test-mode threshold of every T), and the trim bench, which judges the first frame after reset and reads its first two strobes.
    * - C3
      - strobe_margin left out the clock buffer and the preamplifier, so it could pass with the latch strobed before its input settles.
      - margin, hidden from the model rows
      - The controller delay is clock buffer plus clock-to-output from the kit's Liberty at each corner, and strobe_margin is taken at the preamplifier output as well as at the top plate.
-     - Channel bench, strobe_margin_ns. The delays come from Liberty, not yet from a routed controller, which waits for the flow.
+     - strobe_margin and latch_margin (channel bench). The delays come from Liberty, not yet from a routed controller, which waits for the flow.
+   * - D1
+     - At ss_cold frame 6 of the channel bench (50.5 LSB after 13.5 LSB) held 0.684 V against 0.710 V, and codes 61, 56, 50 and 45 read 53, 52, 48 and 44. The switch closed 1.4 ns after F6, behind the controller's register and the held chain, which left a 3.8 ns window, and near 0.7 V both devices were weak. tt devices at 1.62 V and -20 C missed by 4 LSB the same way.
+     - misses a binding row
+     - The switch closes on F6 and opens on F0 with no register in either path (S1), and every plate is on vss from the closing edge (S2), which leaves about 4.7 ns of window at ss_cold. The gate is an NMOS-dominant switched-body transmission gate, nfet_01v8_lvt 4 x 6 um in an isolated p-well and pfet_01v8_lvt 4 x 3.65 um in its own n-well. Each body joins vin after a delay and returns to its rail once the gate opens, and held rises only when the rails are on (S5). Unlike the plan there is one third-size NMOS dummy and no PMOS dummy (R3, S3).
+     - conversion at every corner (channel bench on the extracted core), switch_residue at every corner (switch_window bench), switch_pedestal, switch_leakage and switch_forward_bias. switch_tracking still misses at ss_cold and is listed with its best figure and three recorded attempts.
+   * - D2
+     - strobe_margin was -0.80 ns at ss_cold, worst in frame 6, bit cycle 4. The top plate was inside its band 0.6 ns before the strobe, but the preamplifier output was still recovering from its clamp at -0.85 V towards -0.37 V.
+     - margin (project row)
+     - The clamp diodes are pfet_01v8_lvt devices in their own n-wells tied to their sources, which hold the output swing near 0.5 V. The strobe delay is about 1.5 ns at ss_cold. dec is driven directly from the latch with a weak keeper, so the falling decision, which has the longer register setup, passes two gates instead of four.
+     - strobe_margin and latch_margin at every corner (channel bench). The comparator bench prints the strobe delay (t_sd_ns).
+   * - D3
+     - The trim units in parallel with the loads turn the latch kick into offset. The trimmed worst was 2.53 mV at ff_hot against 3 mV.
+     - margin on a binding row
+     - Cascode-source current trim. Each bit feeds a current from vdda through a poly resistor and a low-Vt transmission gate into one cascode source, so the loads stay equal at every code. Bit 0 is about 295 kohm and each higher bit halves it.
+     - offset_trimmed at every corner over the ten seeds (trim bench, schematic), with trim_step_mv and both ends of the range printed on the nominal run and the first sample of each corner.
+   * - D4
+     - The datasheet quoted the switch capacitance, unit capacitance and decoupling from .ac runs whose decks were not kept.
+     - honesty of figures
+     - The switch_open bench prints the open switch's top-plate capacitance (ctop_ff), the topcap bench the unit capacitance (unit_ff) and the non-switching capacitance, and the preamp_cin bench the preamplifier input capacitance. No bench prints the decoupling capacitance yet.
+     - The benches themselves.
+   * - D5
+     - Crossed corners (tt devices at 1.62 V and -20 C) failed conversion by 4 LSB. The locked corners alone do not show every weak point.
+     - misses a binding row off the locked corners
+     - A configuration of five crossings runs the blocks' own benches outside CI, with no rows: tt at 1.62 V and -20 C, ff at 1.62 V and 85 C, ss at 1.98 V and 85 C, ss with low R and C, and ff with high R and C. The controller's delays are chosen by the supply alone, so a crossing runs the controller with the timing of the locked corner at that supply.
+     - crossed-corner table in the design notes
+   * - D6
+     - The preamplifier input was 15 fF against an 8 fF budget, so the top plate carried 1.43 units at ff_hot before any switch change.
+     - margin
+     - The input pair is nfet_01v8_lvt 8 x 0.18 um (1.44 um2 a side, about 6 mV of offset sigma, which the trim covers). The cascode-source trim adds a capacitance peak on the top plate between 0.6 and 0.75 V (see the design notes).
+     - top_plate_parasitic (topcap bench, preamp_units), and the preamp_cin bench at every corner.
+   * - D7
+     - The kit's sky130_fd_pr__res_high_po was taken to give its head and body resistors isnoisy=0, so that .noise would leave out the thermal noise of every poly resistor in the preamplifier.
+     - honesty of a binding row's figure
+     - The premise does not hold for the kit as installed. Its poly resistor model gives head and body their thermal noise, and .noise lists both for every poly resistor, so injected copies would count it twice and none were added. The noise bench sums the poly contributions from .noise's own list and prints noise_mv with them and noise_no_poly_mv without. A renamed resistor or a poly share of zero fails the run.
+     - preamp_noise at every corner (noise bench). The model's noise parameter waits for the model.
+   * - S1
+     - One arm flag cannot arm both edges. The same (samp, arm, clk) state must close the switch after F6 and keep it open after F0 while the DAC moves, so any decode either reopens the switch mid-tracking or opens it a register delay late.
+     - the change cannot be built as first written
+     - arm_close is set at R6 and cleared at R0, and arm_open is set at R0. The switch's own decode closes the gate on F6 and opens it on F0.
+     - Controller testbench (arm_open and arm_close checked every cycle), switch_window (closing from F6) and the switch bench (opening from F0).
+   * - S2
+     - Closing on F6 alone gains about 0.2 ns, not 1.2 ns, because the main-subarray plates have no held gate and still fall 1.67 ns after F6 with the switch on, kicking the top by up to 0.42 V.
+     - margin on conversion and SNDR
+     - Every plate's pre-driver starts with a NAND of its control and held, in the main subarray as in the MSB subarray.
+     - conversion at ss_cold (channel bench), and switch_residue, whose top plate starts from the previous input once every plate is on vss.
+   * - S3
+     - On the study's figures no gate meets tau 0.8 ns, a 5 mV pedestal and 1.6 units of top-plate capacitance together.
+     - a project row is missed either way
+     - The NMOS-dominant switched-body gate was built, with one third-size NMOS dummy and no PMOS dummy in place of both half-size dummies. The switch NMOS went from 4 x 7.25 um to 4 x 6 um once the drawn wiring was extracted. switch_tracking stays at 0.8 ns and is listed at ss_cold with its best figure and three recorded attempts. The top plate is budgeted at 2.5 units, met with the smaller preamplifier input (D6).
+     - switch_tracking, switch_residue, top_plate_parasitic, and conversion at n = 2 and 61 at every corner.
+   * - S4
+     - With an NMOS-dummy-only gate the pedestal at T = 32 is at least 14 mV at ff_hot, and a 4-bit range with a 3.5 mV step reaches only 26 mV, leaving 2.4 sigma for the offset.
+     - margin on offset_trimmed
+     - The trim bench measures the step (0111 against 1000) and the offsets at both ends of the range (0000 and 1111) in test mode at T = 32, so they include the pedestal there. A search whose two end codes decide alike fails as out of range.
+     - trim bench, trim_step_mv, trim_range_0000_mv and trim_range_1111_mv at every corner, and offset_trimmed.
+   * - S5
+     - A check that no switched-body junction is forward biased by more than 0.3 V cannot pass if the bodies join vin as the gate closes, because the top starts up to 0.87 V from vin.
+     - the work's own check is missed, and parasitic bipolars are not in the models
+     - Each body joins vin only after a four-inverter delay from the gate, and the rails and the joins never overlap. The bodies return to vss and vdda after the gate opens, and held rises only when the rails are on. The dac_step bench prints how far held trails the plate control (held_lag_ns).
+     - switch_forward_bias at every corner (switch_window bench, two conversions across the full input range).

@@ -1,33 +1,43 @@
 # Design notes
 
-Each entry is a failure met while building the channel, with its cause and the fix.
+Each entry is a failure met while building the channel, with its cause and what was done. Today's figures are in the README's results table.
 
 ## Sampling switch
 
-- **No model for a short low-Vt PMOS.** pfet_01v8_lvt at L = 0.15 um has no model bin in the PDK, so ngspice found no valid model. The shortest binned length is 0.35 um, which the switch PMOS and the driver pull-ups now use.
-- **held came 0.50 ns after F0 at ss_cold.** A weak high-threshold sense inverter fed a NOR3 with three series PMOS. We replaced it with a NAND3 whose last-arriving input sits next to the output, followed by an inverter, which gives 0.34 ns.
-- **Closing took 0.68 ns from samp at ss_cold**, eating into the sampling period, because held_b was pulled up by a 1 um PMOS. That PMOS is now 3 um and the open_request NMOS 2.5 um, which gives 0.43 ns. Opening then slowed to 0.21 ns, so the series PMOS of open_request went from 6 to 8 um (0.19 ns).
-- **Leakage read 23 nA at ss_cold in the switch testbench.** This was a testbench fault. The leakage copies shared vdda behind 0.5 ohm with the running copies, so junction displacement current entered the reading. They now have their own supply and the current is averaged over a quiet window, which reads a few pA.
-- **Tracking misses its budget at ss_cold.** The switch is sized by its 20 fF share of the top-plate parasitic, and its tau at a 0.9 V input is 10.4 ns at ss_cold (1.04 ns at tt) against 0.8 ns. A transmission gate that tracks in 0.8 ns there (about 14 um NMOS and 80 um PMOS) would add about 190 fF, five units, to the top plate. Following the plan, the parasitic wins and the model must carry the tracking error. This is still open.
+- **No model for a short low-Vt PMOS.** pfet_01v8_lvt at L = 0.15 um has no model bin in the PDK, so ngspice found no valid model. The shortest binned length is 0.35 um, which the switch PMOS and the driver pull-ups use.
+- **The first gate tracked far too slowly at ss_cold.** The first transmission gate was sized by a 20 fF share of the top-plate parasitic, and its tau at a 0.9 V input was 10.5 ns at ss_cold against 0.8 ns (switch bench, first sign-off run). It closed 1.4 ns after F6, behind the controller's register and the held chain, so inputs applied alternately from both ends were not tracked, and codes 61, 56, 50 and 45 read 53, 52, 48 and 44 (channel bench at ss_cold). At first the model was to carry the tracking error, but conversion is judged on transistors. The switch now closes on the F6 edge and opens on F0, every plate is on vss from the closing edge, and both bodies follow vin while tracking. Gates widened toward 0.8 ns reached 0.84 ns at best, with 61 fF on the top plate at ff_hot against the switch's share of 52 fF, so switch_tracking is listed at ss_cold with its best figure and three attempts. The residue at the opening has its own row (switch_residue).
+- **The first gate's control paths were slow at ss_cold.** held came 0.50 ns after F0 because a weak high-threshold sense inverter fed a NOR3 with three series PMOS, and a NAND3 with its last-arriving input next to the output cut that to 0.34 ns. Closing took 0.68 ns from samp because held_b was pulled up by a 1 um PMOS, and wider devices gave 0.43 ns. Both paths went with that gate.
+- **Leakage read 23 nA at ss_cold in the switch testbench.** This was a testbench fault. The leakage copies shared vdda behind 0.5 ohm with the running copies, so junction displacement current entered the reading. They have their own supply, and the current is averaged over a quiet window.
+- **The leakage copies had too few ports.** Once the controller had two arm flags, the switch bench stopped with "Too few parameters for subcircuit type sample_switch", because the leakage copies lacked arm_close. The switch_open deck has them.
+- **One deck for every switch figure took 8 min a corner.** We split it into the switch, switch_window and switch_open decks, which take 4.1 min in all at ss_cold.
+- **The bodies joined vin too late.** Four inverters of L = 1 um joined the bodies 3 ns after the gate closed at ss_cold and left -14.6 mV of residue at the opening (switch_window at ss_cold, schematic). With L = 0.35 um they joined after about 1.0 ns and the residue fell to -3.7 mV. The chain has since been rebuilt of minimum-length devices with the rest of the body sequence, and switch_forward_bias checks that the join still waits for the top to come within 0.3 V of vin.
+- **body_p did not follow vin at high inputs.** Through the NMOS joins alone, body_p moved only from 1.70 to 1.59 V in 1.5 ns at a 0.9 V input. A PMOS join in the body_p well takes it down for high inputs.
+- **Dummies in the switched wells made the pedestal follow the input.** The pedestal went from +1.2 to -5.0 mV over 0 to 0.9 V at ss_cold, because the body return moved the dummies' channel and junction charge. In fixed-body wells it was -2.5 to -0.7 mV.
+- **The PMOS dummy cost about 10 fF at ff_hot.** It is on in hold. We dropped it, and the PMOS charge now covers the rest of the NMOS charge from mid-range up. The NMOS dummy is a third of the switch NMOS (2 x 4 um), since a larger one costs top-plate capacitance for no gain in pedestal.
+- **held rose after the plate controls in the drawn core.** On the first drawn core held rose about 1.9 ns after F0 at ss_cold, 0.8 ns after cm4, against 0.68 ns after F0 on the schematic (switch bench at ss_cold). The 1 um devices of the body sequence were driving the drawn wiring. Timed from cm4, the MSB step then settled in 2.29 ns (dac_step at ss_cold, extracted). dac_step now times the step from the later of cm4 and held and prints held_lag_ns. held is now NOR(open_request_b, rail_b), four gates after open_request, and the gates on the opening path are wider. Extracted at ss_cold it leads cm4 by 0.41 ns (held_lag_ns = -0.41, `signoff run` on the dac_core configuration).
 
 ## Bottom-plate drivers
 
-- **msb_settle was 1.70 ns at ss_cold** with 2 um of low-Vt pull-up a unit. The pull-up has little overdrive from 0.9 V, and the main-side NMOS let the plates bounce by 46 mV. Doubling the output stage to 4 um PMOS and 1 um NMOS a unit, with the tapers scaled to match, gives 1.16 ns.
+- **msb_settle was 1.70 ns at ss_cold** with 2 um of low-Vt pull-up a unit. The pull-up has little overdrive from 0.9 V, and the main-side NMOS let the plates bounce by 46 mV. Doubling the output stage to 4 um PMOS and 1 um NMOS a unit, with the tapers scaled to match, gave 1.16 ns on the schematic with estimated wire loads.
+- **The drawn feeds took most of the margin.** On the first drawn core msb_settle was 1.486 ns at ss_cold against 1.5 ns (dac_step, extracted). Every unit has its own metal 2 feed to a bus band below the array, and with the feeds' coupling deleted from a copy of the extracted netlist the step took 1.273 ns, so the feeds cost about 0.22 ns. Narrower feeds and a wider bus pitch gained only 10 ps. The output PMOS went from 4 to 5 um a unit and the drive stages were widened, which gives 1.307 ns (dac_step at ss_cold, extracted).
 
 ## Comparator
 
-These entries are taken from the comments that the comparator's files carry. The full list of failures met while sizing the comparator was not written down.
-
-- **The set-reset latch loaded the StrongARM outputs unequally.** The set-reset gates loaded lat_p and lat_m according to the stored state, which gave the latch an offset above 10 mV. Equal buffers now give both nodes one fixed load.
-- **The preamplifier recovered too slowly from overload at ss_cold.** Far from balance the loaded side fell to about 0.2 V. Cross-coupled diode clamps now hold the swing near 0.9 V.
+- **The set-reset latch loaded the StrongARM outputs unequally.** The set-reset gates loaded lat_p and lat_m according to the stored state, which gave the latch an offset above 10 mV. Equal buffers give both nodes one fixed load.
+- **The preamplifier recovered too slowly from overload at ss_cold.** Far from balance the loaded side fell to about 0.2 V. The first clamps were nfet diodes over the grounded p-well, about a volt above their bulk, so they held the swing only near 0.85 V. strobe_margin was then -0.80 ns at ss_cold, with the preamplifier output still recovering at the strobe (channel bench, first sign-off run). The clamps are now pfet_01v8_lvt diodes in their own n-wells tied to their sources, which hold the swing near 0.5 V, and the strobe delay is about 1.5 ns at ss_cold.
 - **A larger latch pair cost too much time.** An 8/0.3 um latch input pair cut the latch offset but moved strobe_margin at ss_cold to -1.5 ns, so the pair stays at 4/0.2 um.
-- **The set-reset latch starts metastable.** At the operating point dec sits near 0.73 V until the first strobe, so idle current must be taken from a transient.
-- **The trim in parallel with the loads turns the latch kick into offset.** The latch kicks the preamplifier outputs in common mode by 0.1 to 0.2 V at each strobe. With trim units in parallel with the loads the two outputs have unequal conductance, so the kick becomes a differential error that grows with the code. Measured through the latch at ff_hot, the outer steps are 4.6 to 5.3 mV against a DC step of 3.15 mV, which fits the worst trimmed offset of 2.53 mV at ff_hot in the sign-off run. A trim that feeds poly-set currents into the cascode sources was drawn up and passed the comparator and noise benches, but it was not run through the trim search, so it is not in the design yet. This is still open.
-- **The preamplifier input is 15 fF, against 8 fF in the budget.** The pair is sized for about 5 mV of offset sigma (2.4 um2 of gate a side), and cascodes keep the Miller share off the top plate. See the top-plate parasitic below.
+- **The falling decision took two more gates than the rising one** in the NAND set-reset latch, and it is the one with the longer register setup (0.307 ns against 0.086 ns at ss in the kit's Liberty). dec is now pulled up by set_n and down by lat_mb directly, with a weak keeper, which gave the latch side about 0.15 ns more (the channel's top-plate waveform replayed into the comparator at ss_cold).
+- **The set-reset latch started metastable.** At the operating point dec sat near 0.73 V until the first strobe. Idle current is taken from a transient.
+- **The trim in parallel with the loads turned the latch kick into offset.** The latch kicks the preamplifier outputs in common mode by 0.1 to 0.2 V at each strobe. With trim units in parallel with the loads the two outputs had unequal conductance, so the kick became a differential error that grew with the code. Through the latch at ff_hot the outer steps were 4.6 to 5.3 mV against a DC step of 3.15 mV, and the worst trimmed offset was 2.53 mV at ff_hot (trim bench, first sign-off run). Each bit now feeds a current from vdda through a poly resistor and a low-Vt transmission gate into one cascode source, so the loads stay equal at every code.
+- **The preamplifier input was 15 fF against 8 fF in the budget.** The pair was sized for about 5 mV of offset sigma (12.6 x 0.19 um). Since the trim covers a larger offset, the pair is now 8 x 0.18 um, which gives 9.3 to 9.5 fF at 0.9 V (preamp_cin bench at each corner).
+- **The cascode-source trim lifts an idle cascode source.** When one input device turns off, the trim current into its cascode source has no path, the node floats toward vdda, and the swing reaches the top plate through the input device's gate-drain overlap. The input capacitance peaks at 19 to 27 fF between 0.6 and 0.75 V (preamp_cin bench at each corner). A fixed sink on each source removes the peak but costs about 0.25 mW and drops the output common mode to 0.71 V at ss_cold at code 0000, so it was not adopted. The topcap bench's step from a 0.45 V input crosses that range, so its preamplifier share includes the peak.
+- **The comparator bench lost its falling decision.** With the cascode-source trim, the threshold at code 1000 sits half a step below vref, so a top plate 2 mV below vref was only 0.1 to 0.4 mV past it, and with a first-cut step above 4 mV it was on the wrong side. The bench now finds the threshold with a DC replica of the preamplifier and starts both plates 2 mV from it.
+- **A latch driven from ideal sources needs a tight step.** The latch alone, driven by two ideal sources, misjudged its regeneration by tens of mV at a 50 ps step, with trapezoidal and gear integration alike. Gear with trtol=1, or a step of 20 ps or less, gives the 1 ps answer. With the preamplifier driving the latch this did not show, and the comparator bench runs at 5 ps.
+- **The poly resistors were thought to be noiseless.** The noise bench was to inject each poly resistor's thermal noise, on the belief that sky130_fd_pr__res_high_po turns it off. In the kit as installed those isnoisy lines are commented out, and .noise lists rbody_thermal and rhead_thermal for every poly resistor. One unit of 33.8 kohm gave sqrt(4kTR) to four digits (a .noise run at tt, not kept). Injected copies would have counted the noise twice, so the noise bench sums the poly contributions from .noise's own list and prints noise_mv with them and noise_no_poly_mv without them. A poly share of zero fails the run.
 
 ## Controller
 
-- **The controller delay at ss_cold is 1.27 ns, not the 0.9 ns that the plan budgets.** The kit's Liberty (ss_n40C_1v60) gives 0.39 ns for the clock buffer and 0.88 ns from clock to output of dfxtp_1 into 10 fF. The DAC window at ss_cold shrinks from 1.7 ns to about 1.33 ns, so strobe_margin at ss_cold is at risk.
+- **The controller delay at ss_cold is 1.27 ns, not the 0.9 ns that the plan budgets.** The kit's Liberty (ss_n40C_1v60) gives 0.39 ns for the clock buffer and 0.88 ns from clock to output of dfxtp_1 into 10 fF, which shrank the DAC window at ss_cold from 1.7 ns to about 1.33 ns. The strobe delay of about 1.5 ns at ss_cold gives that time back to the DAC.
 - **A missing co-simulation file hangs ngspice.** ngspice prints "Unable to open input file" and then waits with no CPU after the initial solution. The trim search checks that build/sar_ctrl exists before it starts.
 - **Icarus returns 1 for $isunknown of a concatenation inside a task**, which gave 4572 false failures in the controller testbench. The testbench compares a reduction XOR with 1'bx instead.
 - **The controller testbench hung for 10 minutes** on a broken copy that never raised dvalid. A cycle-count watchdog now ends such a run.
@@ -35,20 +45,31 @@ These entries are taken from the comments that the comparator's files carry. The
 
 ## Top-plate parasitic
 
-The non-switching capacitance on the top plate sets the full scale, and the plan gives it one unit. Measured item by item at the worst case found:
+The non-switching capacitance on the top plate sets the full scale. We budget it at 2.5 units at most at every corner, which keeps the ends of the range within 0.75 LSB once the trim centres mid-scale. Units are about 15 % smaller at ff_hot, so that corner sets the figure. The main termination is omitted, because the open switch, the preamplifier input and the drawn wiring already exceed one unit at every corner.
 
-| item | budget (fF) | measured (fF) | how |
-|---|---|---|---|
-| sampling switch, open | 20 | 20.9 (tt, top at 0.9 V) | .ac at 1 MHz on the open switch in its hold state, top at 0.45, 0.9 and 1.35 V |
-| preamplifier input | 8 | 15.2 to 15.4 | .ac on the preamplifier at each corner |
-| wiring | 6 | 6 (estimate) | labelled capacitor in split_array |
-| total | 34 | about 42 | |
+The topcap bench itemises the capacitance on the extracted core by charge sharing of the MSB-subarray step at inputs 0, 0.45 and 0.9 V, the worst input giving the figure. It prints nonswitching_units for everything on the top plate, core_units for dac_core alone (the open switch and the drawn wiring), preamp_units for the difference and unit_ff for a lone unit, at every corner. The row top_plate_parasitic holds nonswitching_units to 2.5.
 
-The total is 1.2 units at tt (34.4 fF a unit), 1.05 at ss_cold (40.2 fF) and 1.43 at ff_hot (29.3 fF). The main termination is therefore omitted, since the smallest MIM (7.5 fF) would only add to the excess. The preamplifier is over its budget because its pair is sized for offset (2.4 um2 of gate a side). The excess stays under the one extra unit that keeps the bottom code within 1 LSB, and the codes at n = 2 and n = 61 convert exactly at tt and ff_hot.
+- **The lower-half codes read one code low at every corner.** With the first switched-body gate and estimated wiring, the channel bench at trim 1000 read the lower-half codes one low at tt, ss_cold and ff_hot (schematic), with only 0.19 LSB left at n = 2 at ff_hot. Each unit of excess over one moves the threshold of code n up by about (64 - n)/64 LSB before trim. The smaller preamplifier input (see Comparator) was the first lever.
+- **The drawn top plate carried far more than its estimate.** On the first drawn core the extracted non-switching wiring was 28.4 fF (vss 16.4, vin 8.7, switch gate and body nets 2.9), about 12 fF of it inside the array. Magic's extraction puts the MIM top plate on the metal 3 plane, so it sees the substrate and the feeds below it, which the unit's own bottom plate shields in silicon. One unit cut out alone extracts 0.58 fF from top plate to substrate. With the old 15 fF preamplifier that made about 3 units at ff_hot against 2.5, and the extracted channel read code 2 as 0 at ff_hot (channel bench at ff_hot, extracted). We narrowed the switch NMOS from 4 x 7.25 um to 4 x 6 um with a third-size dummy (2 x 4 um), and the top-plate straps and unit contacts to 0.4 um. Still with the old preamplifier, the total then read 2.47 units at ff_hot (topcap bench, extracted core), and the extracted channel at ff_hot converted within 1 LSB. The smaller preamplifier input came on top of that.
+
+## Layout
+
+- **Via1 on the generators' strips.** The MOS generator draws 0.23 um metal 1 source and drain strips and 0.29 x 0.23 um gate pads, and a via1 on them fails the end enclosure (5664 errors in the first DRC run). Every via1 now carries its own 0.26 x 0.32 um pads of metal 1 and metal 2, oriented along the wire it lands on.
+- **Pad notches.** Via pads wider than their bar left 0.05 um notches (met2.2, m3.2). Source bars and buses are drawn 0.4 um wide, so they cover the pads.
+- **Wide-plate spacing.** Extending a 5.86 um metal 3 plate to 0.3 um from its neighbour broke met3.3d, which asks 0.4 um next to metal wider than 3 um. The extension is 0.84 um, which leaves a 0.4 um gap.
+- **Trimmed MIM contact.** Erasing part of the MIM contact also erased the capm under it, which broke four capm rules. capm is repainted after the erase.
+- **Unconnected wells.** The wells of PMOS devices whose source is not vdda were left unconnected (LVS), because the ring's metal 1 reached the source bar only through the source columns' via1. Every ring now has via1 at both ends of its bar.
+- **vdda and vss shorted.** The switch's first vdda rail sat 0.2 um above the bank's first vss rail, which had been extended into the switch. The bank's first vss rail now continues as the switch's first vss rail, and the other rails meet at their own metal 2 straps.
+- **Well estimates failed LVS.** The switch schematic still carried its two ideal well capacitors once the wells were drawn, and LVS refuses ideal elements. They were dropped, since extraction gives the well junctions.
+- **The top plate first saw 25.8 fF to ground.** The first cut ran two metal 4 spines in the gaps beside the dummy columns, over substrate. Straps over the plates, a column strap over the left part of its units where no feed runs below, the switch under the array corner and a top contact cut to the middle of each unit brought it to 15.3 fF with the first switch and 16.4 fF with the switched-body one (top to vss, extracted).
+- **The dummy's diffusions were counted twice.** With the dummy's source and drain on one net, Magic's ext2spice booked the whole top-plate diffusion once more on the dummy, 10 fF at ff_hot. The dummy's outer diffusions now reach the top plate through a metal 1 resistor of a fraction of an ohm, which keeps them a net of their own.
+- **The extracted core simulated about seven times slower than the schematic.** Extraction gives one MOS per finger, 389 against about 160 in the schematic, most of the extra in the decoupling's fingers. The decoupling went from 160 fingers to 80, and then to three devices of seven fingers, 26 um wide and 5.9 um long. A finger may not be wider, because no n-diffusion may lie 15 um or more from a substrate tap (LU.2).
 
 ## Channel and trim testbenches
 
-- **The trim steps simulated twice.** A test deck with a .control block that called run was run again by batch mode, and the second analysis found the co-simulation already used and ran with an unconnected controller. Some of these runs hung. The step deck now has no .control block, and every step log is checked for a second analysis, an error or a failed measure.
-- **A sweep decision replaced a lone decision.** The trim sweep takes one frame for each code in one run, and within a fraction of a millivolt of the threshold its decision can depend on the frames before it. It overwrote the cached decision at the ideal input, so the check that repeats the final bracket in fresh runs failed at tt sample 9. The sweep no longer replaces a decision taken alone, and the repeat check compares lone runs only.
-- **The latch kick read as a late preamplifier.** strobe_margin at ff_hot read -0.22 ns because the latch starts to kick the preamplifier output before the strobe crosses half the supply. The preamplifier output is now judged up to the point where the strobe leaves 10 % of the supply, which gives +1.05 ns at ff_hot and keeps the real shortfall at ss_cold (-0.80 ns).
+- **The trim steps simulated twice.** A test deck with a .control block that called run was run again by batch mode, and the second analysis found the co-simulation already used and ran with an unconnected controller. Some of these runs hung. The step deck has no .control block, and every step log is checked for a second analysis, an error or a failed measure.
+- **A sweep decision replaced a lone decision.** The first search swept the 16 codes in one run, one frame each, and within a fraction of a millivolt of the threshold a frame's decision could depend on the frames before it. The sweep overwrote the cached lone decision at the ideal input, so the check that repeats the final bracket in fresh runs failed at tt sample 9. The sweep has gone. Every decision is now a lone run of one frame, and the flip code is found by bisection over the codes.
+- **The trim search would not fit in CI.** A step took about 27 s on the schematic and 36 to 43 s on the extracted core, and one search at tt on the extracted core did not end within 30 minutes (trim bench at tt, nominal run only). The search runs on the schematic of dac_core, where offset_trimmed is judged, with one short frame a run. The judged frame is the first after reset and its second strobe decides. The offset at the default code 1000 is bisected to 0.4 mV in a bracket predicted from the codes at the flip. A step takes about 7 s. With the warm-up frame gone, the judged sample carries no tracking residue from a previous frame.
+- **A hand rerun of a trim step is not the same circuit.** A deck that signoff wrote, rerun with plain `ngspice -b`, skips signoff's start-up file (ngbehavior=hsa and the rest), and the same seeded deck then decided differently. This first looked like an integration error in the trim deck. With SPICE_USERINIT_DIR pointing at a copy of that start-up file the rerun reproduces the sign-off decision.
+- **The latch kick read as a late preamplifier.** strobe_margin at ff_hot read -0.22 ns because the latch starts to kick the preamplifier output before the strobe crosses half the supply. The preamplifier output is judged up to the point where the strobe leaves 10 % of the supply, which gave +1.05 ns at ff_hot and left the real shortfall at ss_cold (-0.80 ns) to the comparator entries above.
 - **A 10 ps print step doubled the channel run.** The print step also caps ngspice's time step. At 50 ps the channel figures agree with a 10 ps run within 2 ps of margin, and a run takes about 100 s instead of 230 s at tt.
