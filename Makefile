@@ -2,7 +2,7 @@ IVERILOG := iverilog -g2012
 VVP      := vvp
 BUILD    := build
 
-.PHONY: all ctrl synth layout layout-plot test-ctrl check signoff test convert plots clean
+.PHONY: all ctrl synth layout layout-plot test-ctrl check signoff test convert crossed plots clean
 
 all: ctrl synth
 
@@ -52,6 +52,22 @@ test: check signoff
 convert: ctrl
 	signoff sim signoff/invar_split.toml channel --corner tt --out $(BUILD)/convert
 	@grep '^code_' $(BUILD)/convert/spec/channel/tt/post.log
+
+# CROSSED CORNERS, outside CI
+# Each block's own bench at the crossings of benches/crossed.toml, one run a
+# file, so that make -j N runs N of them side by side.
+CROSSED_CORNERS := tt_low_cold ff_low_hot ss_high_hot ss_low_rc ff_high_rc
+CROSSED_BENCHES := switch switch_window switch_open dac_step comparator noise topcap channel
+CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
+
+crossed: $(CROSSED_RUNS)
+	@cat $^ | grep -v '^Not a sign-off'
+
+$(BUILD)/crossed/%.log: $(BUILD)/sar_ctrl $(BUILD)/dac_core.gds benches/crossed.toml
+	mkdir -p $(BUILD)/crossed
+	rm -rf $(BUILD)/crossed/$*
+	signoff sim benches/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(BUILD)/crossed/$* > $@.part
+	mv $@.part $@
 
 # DATASHEET CURVES, from a finished sign-off run
 plots:

@@ -7,7 +7,9 @@
 .include $ROOT/benches/channel_fixture.spice
 
 * TESTER PINS
-* Normal mode with the default trim code 1000.
+* Normal mode, trimmed. 1001 is the code that the trim bench's search picks on
+* the nominal channel at tt, ss_cold and ff_hot alike, one step from the
+* default 1000.
 vtest test_pin 0 0
 rtest test_pin test 1k
 vtcode tcode_pin 0 0
@@ -22,7 +24,7 @@ vtrim_low trim_low 0 0
 rtrim3 trim_high trim3 1k
 rtrim2 trim_low trim2 1k
 rtrim1 trim_low trim1 1k
-rtrim0 trim_low trim0 1k
+rtrim0 trim_high trim0 1k
 
 * INPUT
 * Code centres (n + 0.5) LSB for n = 2, 61, 7, 56, 13, 50, 18, 45, 23, 40,
@@ -40,16 +42,16 @@ vstep vin_source 0 pwl(0 {32.5*vref/64} 12n {32.5*vref/64} 13n {2.5*vref/64} 47n
 rsource vin_source vin 50
 
 * PREAMPLIFIER GAIN REPLICAS
-* Two copies of the preamplifier at +-1 mV give its gain at this corner,
-* which scales the settling band at its output. They have their own supply,
-* so they are not in the channel power.
+* Two copies of the preamplifier at +-1 mV and the same trim code give its
+* gain at this corner, which scales the settling band at its output. They
+* have their own supply, so they are not in the channel power.
 vreplica_supply vdd_replica 0 {vdd}
 vreplica_ref vref_replica 0 {vref}
 vreplica_high top_high 0 {vref + 1m}
 vreplica_low top_low 0 {vref - 1m}
-xreplica_high top_high vref_replica outp_high outm_high trim_high trim_low trim_low trim_low
+xreplica_high top_high vref_replica outp_high outm_high trim_high trim_low trim_low trim_high
 + vdd_replica 0 preamp
-xreplica_low top_low vref_replica outp_low outm_low trim_high trim_low trim_low trim_low
+xreplica_low top_low vref_replica outp_low outm_low trim_high trim_low trim_low trim_high
 + vdd_replica 0 preamp
 
 * SETUP TIME OF THE DECISION REGISTER

@@ -91,7 +91,7 @@ xinv_r3n sel_r3 sel_l3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * Bit 0 is about 295 kohm and each higher bit halves it, with the poly length corrected
 * for the contact heads. The poly sets the current, which rises with the corner less
 * than the pair gm does, so the step measured through the latch stays between about
-* 3.2 mV at ff_hot and 4.2 mV at ss_cold.
+* 3.0 mV at ff_hot and 3.8 mV at ss_cold.
 * The switches are low-threshold transmission gates at the cascode source, near 0.8 V,
 * where a regular device is barely on at ss_cold. Disconnecting that end keeps an
 * unused resistor from charging and discharging with the node after an overload.

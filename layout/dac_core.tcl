@@ -188,7 +188,7 @@ erase via3
 erase m4
 rect m3 2.2 -2.2 2.93 2.2
 
-# The top-plate contact keeps only its middle 2 um, so that its metal 4 stays well inside
+# The top-plate contact keeps only its middle 0.4 um, so that its metal 4 stays well inside
 # the bottom plate and sends little fringe field to the substrate.
 foreach band {{0.2 2.0} {-2.0 -0.2}} {
     box -2.73um [lindex $band 0]um 1.27um [lindex $band 1]um

@@ -69,7 +69,7 @@ The topcap bench itemises the capacitance on the extracted core by charge sharin
 
 - **The trim steps simulated twice.** A test deck with a .control block that called run was run again by batch mode, and the second analysis found the co-simulation already used and ran with an unconnected controller. Some of these runs hung. The step deck has no .control block, and every step log is checked for a second analysis, an error or a failed measure.
 - **A sweep decision replaced a lone decision.** The first search swept the 16 codes in one run, one frame each, and within a fraction of a millivolt of the threshold a frame's decision could depend on the frames before it. The sweep overwrote the cached lone decision at the ideal input, so the check that repeats the final bracket in fresh runs failed at tt sample 9. The sweep has gone. Every decision is now a lone run of one frame, and the flip code is found by bisection over the codes.
-- **The trim search would not fit in CI.** A step took about 27 s on the schematic and 36 to 43 s on the extracted core, and one search at tt on the extracted core did not end within 30 minutes (trim bench at tt, nominal run only). The search runs on the schematic of dac_core, where offset_trimmed is judged, with one short frame a run. The judged frame is the first after reset and its second strobe decides. The offset at the default code 1000 is bisected to 0.4 mV in a bracket predicted from the codes at the flip. A step takes about 7 s. With the warm-up frame gone, the judged sample carries no tracking residue from a previous frame.
+- **The trim search would not fit in CI.** With the drawn core listed for every bench, a search stepped the extracted core at about 90 s a step, and CI was stopped at its two-hour limit during the sign-off of the channel configuration. On the schematic a step with its warm-up frame took about 27 s. The search runs on the schematic of dac_core, where offset_trimmed is judged, with one short frame a run. The judged frame is the first after reset and its second strobe decides. The offset at the default code 1000 is bisected to 0.4 mV in a bracket predicted from the codes at the flip. A step takes 7 to 8 s with eight runs side by side. With the warm-up frame gone, the judged sample carries no tracking residue from a previous frame. On the nominal channel at ss_cold the old deck (a warm-up frame, the sixth strobe deciding) put the thresholds of codes 1000 and 1001 at +1.68 and -1.76 mV, and the new one at +1.85 mV (bisected to 0.4 mV) and -1.65 mV (0.1 mV), so the shorter frame moves the offset by about a resolution step.
 - **A hand rerun of a trim step is not the same circuit.** A deck that signoff wrote, rerun with plain `ngspice -b`, skips signoff's start-up file (ngbehavior=hsa and the rest), and the same seeded deck then decided differently. This first looked like an integration error in the trim deck. With SPICE_USERINIT_DIR pointing at a copy of that start-up file the rerun reproduces the sign-off decision.
 - **The latch kick read as a late preamplifier.** strobe_margin at ff_hot read -0.22 ns because the latch starts to kick the preamplifier output before the strobe crosses half the supply. The preamplifier output is judged up to the point where the strobe leaves 10 % of the supply, which gave +1.05 ns at ff_hot and left the real shortfall at ss_cold (-0.80 ns) to the comparator entries above.
 - **A 10 ps print step doubled the channel run.** The print step also caps ngspice's time step. At 50 ps the channel figures agree with a 10 ps run within 2 ps of margin, and a run takes about 100 s instead of 230 s at tt.
