@@ -9,7 +9,7 @@
 * TESTER PINS
 * Normal mode, trimmed. 1001 is the code that the trim bench's search picks on
 * the nominal channel at tt, ss_cold and ff_hot alike, one step from the
-* default 1000.
+* default 1000. Another code can be set with the parameter trim_code.
 vtest test_pin 0 0
 rtest test_pin test 1k
 vtcode tcode_pin 0 0
@@ -19,12 +19,19 @@ rtcode3 tcode_pin tcode3 1k
 rtcode2 tcode_pin tcode2 1k
 rtcode1 tcode_pin tcode1 1k
 rtcode0 tcode_pin tcode0 1k
-vtrim_high trim_high 0 {vdd}
-vtrim_low trim_low 0 0
-rtrim3 trim_high trim3 1k
-rtrim2 trim_low trim2 1k
-rtrim1 trim_low trim1 1k
-rtrim0 trim_high trim0 1k
+.param trim_code = 9
+.param trim_bit3 = {floor(trim_code / 8)}
+.param trim_bit2 = {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param trim_bit1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_bit0 = {trim_code - 2 * floor(trim_code / 2)}
+vtrim3 trim3_pin 0 {trim_bit3 * vdd}
+vtrim2 trim2_pin 0 {trim_bit2 * vdd}
+vtrim1 trim1_pin 0 {trim_bit1 * vdd}
+vtrim0 trim0_pin 0 {trim_bit0 * vdd}
+rtrim3 trim3_pin trim3 1k
+rtrim2 trim2_pin trim2 1k
+rtrim1 trim1_pin trim1 1k
+rtrim0 trim0_pin trim0 1k
 
 * INPUT
 * Code centres (n + 0.5) LSB for n = 2, 61, 7, 56, 13, 50, 18, 45, 23, 40,
@@ -49,9 +56,9 @@ vreplica_supply vdd_replica 0 {vdd}
 vreplica_ref vref_replica 0 {vref}
 vreplica_high top_high 0 {vref + 1m}
 vreplica_low top_low 0 {vref - 1m}
-xreplica_high top_high vref_replica outp_high outm_high trim_high trim_low trim_low trim_high
+xreplica_high top_high vref_replica outp_high outm_high trim3_pin trim2_pin trim1_pin trim0_pin
 + vdd_replica 0 preamp
-xreplica_low top_low vref_replica outp_low outm_low trim_high trim_low trim_low trim_high
+xreplica_low top_low vref_replica outp_low outm_low trim3_pin trim2_pin trim1_pin trim0_pin
 + vdd_replica 0 preamp
 
 * SETUP TIME OF THE DECISION REGISTER

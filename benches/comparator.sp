@@ -2,6 +2,10 @@ comparator decision after a full-scale decision of the opposite sign
 
 .include $ROOT/circuits/comparator.spice
 
+* The array that loads the top plate comes from its own schematic, because the
+* configurations list the drawn dac_core as the leaf and supply no split_array.
+.include $ROOT/circuits/split_array.spice
+
 * CORNER TIMING
 * Controller delay after a falling edge, chosen by the corner supply. The bottom
 * plates move a pre-driver and driver delay later.

@@ -9,6 +9,10 @@ preamplifier input-referred noise
 * takes their integrated contributions out again for comparison.
 
 .include $ROOT/circuits/comparator.spice
+
+* The array that loads the top plate comes from its own schematic, because the
+* configurations list the drawn dac_core as the leaf and supply no split_array.
+.include $ROOT/circuits/split_array.spice
 .options sparse
 
 * SUPPLIES AND REFERENCE
