@@ -57,7 +57,7 @@ convert: ctrl
 # Each block's own bench at the crossings of benches/crossed.toml, one run a
 # file, so that make -j N runs N of them side by side.
 CROSSED_CORNERS := tt_low_cold ff_low_hot ss_high_hot ss_low_rc ff_high_rc
-CROSSED_BENCHES := switch switch_window switch_open dac_step comparator noise topcap channel
+CROSSED_BENCHES := switch switch_window switch_open dac_step comparator noise topcap channel trim
 CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
 
 crossed: $(CROSSED_RUNS)

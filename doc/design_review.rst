@@ -91,7 +91,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - Crossed corners (tt devices at 1.62 V and -20 C) failed conversion by 4 LSB. The locked corners alone do not show every weak point.
      - misses a binding row off the locked corners
      - A configuration of five crossings runs the blocks' own benches outside CI, with no rows: tt at 1.62 V and -20 C, ff at 1.62 V and 85 C, ss at 1.98 V and 85 C, ss with low R and C, and ff with high R and C. The controller's delays are chosen by the supply alone, so a crossing runs the controller with the timing of the locked corner at that supply.
-     - crossed-corner table in the design notes
+     - The crossed-corner table in the design notes (``make crossed``). Every row holds at the five crossings except latch_margin at ss with low R and C (-0.04 ns, a near-metastable last decision of one input), which is listed in signoff/pending.
    * - D6
      - The preamplifier input was 15 fF against an 8 fF budget, so the top plate carried 1.43 units at ff_hot before any switch change.
      - margin

@@ -65,6 +65,35 @@ The topcap bench itemises the capacitance on the extracted core by charge sharin
 - **The dummy's diffusions were counted twice.** With the dummy's source and drain on one net, Magic's ext2spice booked the whole top-plate diffusion once more on the dummy, 10 fF at ff_hot. The dummy's outer diffusions now reach the top plate through a metal 1 resistor of a fraction of an ohm, which keeps them a net of their own.
 - **The extracted core simulated about seven times slower than the schematic.** Extraction gives one MOS per finger, 389 against about 160 in the schematic, most of the extra in the decoupling's fingers. The decoupling went from 160 fingers to 80, and then to three devices of seven fingers, 26 um wide and 5.9 um long. A finger may not be wider, because no n-diffusion may lie 15 um or more from a substrate tap (LU.2).
 
+## Crossed corners
+
+Beside the three sign-off corners we ran each block's own bench once at five crossings that the specification's ranges allow: tt devices at 1.62 V and -20 C (tt_low_cold), ff at 1.62 V and 85 C (ff_low_hot), ss at 1.98 V and 85 C (ss_high_hot), ss at 1.62 V and -20 C with low resistance and capacitance (ss_low_rc), and ff at 1.98 V and 85 C with high resistance and capacitance (ff_high_rc). Each figure comes from `make -j4 crossed`, that is `signoff sim benches/crossed.toml BENCH --corner C` on the extracted dac_core with the comparator's schematic, and the trim figures from the same command with `trim --samples 0` (nominal, no mismatch). The controller's co-simulation picks its delays by the supply alone, so ff_low_hot and tt_low_cold run the controller with ss_cold's timing, and ss_high_hot and ff_high_rc with ff_hot's. The channel runs at trim code 1001.
+
+| figure (limit) | tt_low_cold | ff_low_hot | ss_high_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| conversion, worst code error (1 LSB) | 0 | 0 | 0 | 1 | 0 |
+| strobe_margin (at least 0 ns) | 1.03 | 0.76 | 1.60 | 1.08 | 1.60 |
+| latch_margin (at least 0 ns) | 0.85 | 1.10 | 1.14 | **-0.04** | 1.56 |
+| power (mW) | 0.633 | 0.665 | 0.980 | 0.657 | 0.991 |
+| switch tau, worst input (ns) | 0.64 | 0.50 | 0.32 | 0.83 | 0.32 |
+| switch pedestal (5 mV) | -2.36 | 3.28 | -2.09 | -2.55 | 1.94 |
+| switch residue (7 mV) | 0.42 | 0.13 | 0.08 | 1.58 | 0.01 |
+| junction forward bias (0.3 V) | 0.171 | 0.150 | 0.162 | 0.161 | 0.149 |
+| open-switch leakage (200 nA) | 0.008 | 19.0 | 0.64 | 0.004 | 13.7 |
+| msb_settle (1.5 ns) | 1.01 | 0.90 | 1.04 | 1.17 | 0.88 |
+| held after cm4 (ns) | -0.52 | -0.66 | 0.03 | -0.41 | -0.07 |
+| decision at 2 mV (2.3 ns) | 0.32 | 0.26 | 0.25 | 0.37 | 0.19 |
+| preamplifier noise (1.5 mV rms) | 0.316 | 0.524 | 0.444 | 0.263 | 0.548 |
+| non-switching capacitance (2.5 units) | 1.99 | 1.95 | 2.07 | 2.38 | 1.69 |
+| nominal trim code, offset after (mV) | 1001, 0.35 | 1000, 1.25 | 1001, 0.05 | 1001, 1.25 | 1001, -1.25 |
+| trim step 0111 to 1000 (mV) | 3.20 | 3.15 | 3.80 | 4.50 | 2.55 |
+| offsets at 0000 and 1111 (mV) | 29.4, -19.4 | 26.6, -21.1 | 33.8, -22.7 | 37.2, -23.3 | 22.3, -17.0 |
+
+Every block holds its rows at the crossings but one:
+
+- **latch_margin is -0.04 ns at ss_low_rc.** Low capacitance makes the MIM units 15 % smaller (29.3 fF), so the non-switching capacitance reaches 2.38 units and the lower codes move by about half an LSB. The input of frame 5 (13.5 LSB) then leaves its last residue almost on the comparator's threshold. The preamplifier output is 0.2 mV at the strobe, the latch regenerates from near balance, and dec rises 0.04 ns after the setup point of F6. The code still reads 13, and codes 2 and 7 read one low, within the conversion row. The case is the latch's metastability, met by one of the twelve inputs because of where the gain error puts it. A locked row cannot hold it, because a row's at key sets supply and temperature but not the passives' corner, so it is listed in signoff/pending.
+- **held trails cm4 by 0.03 ns at ss_high_hot**, where slow devices meet the fast controller timing that the 1.98 V supply selects. dac_step times the step from the later of the two, and it settles in 1.04 ns.
+
 ## Channel and trim testbenches
 
 - **The trim steps simulated twice.** A test deck with a .control block that called run was run again by batch mode, and the second analysis found the co-simulation already used and ran with an unconnected controller. Some of these runs hung. The step deck has no .control block, and every step log is checked for a second analysis, an error or a failed measure.
