@@ -75,8 +75,9 @@ set output '[file join $out trim.png]'
 set xlabel 'sample (1-10 tt, 11-20 ss\\_cold, 21-30 ff\\_hot)'
 set ylabel 'input-referred offset (mV)'
 set grid
-set key top right
+set key bottom right
 set xrange \[0:31\]
+set yrange \[-25:25\]
 plot '[file join $scratch trim.dat]' using 1:2 with points pt 7 title 'trim 1000', \
      '' using 1:3 with points pt 5 title 'after trim search', \
      3 with lines dt 2 lc rgb 'black' title 'limit', -3 with lines dt 2 lc rgb 'black' notitle

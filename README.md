@@ -21,28 +21,44 @@ The MSB capacitor of a binary array is split into an identical copy of the rest 
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet, so nothing is extracted. The model and the logic flow are not built yet. Each figure names the run that made it. The run is `make test` (`signoff run signoff/invar_split.toml -j 8`) on a clean clone of this commit, on 8 cores, which leaves its table in build/signoff/invar_split/spec/table.md.
+Every figure below is from the clean-clone run of `make test` (which runs `signoff run` on signoff/invar_split.toml and then on signoff/dac_core.toml, 8 cores) on commit 4fbfe59, whose circuits and benches this commit carries unchanged. The run leaves its tables in build/signoff/invar_split/spec/table.md and build/signoff/dac_core/spec/table.md. dac_core (sampling switch, split array, bottom-plate drivers) is drawn, and every channel, switch, array and top-plate bench simulates its extracted netlist, with the comparator and controller as schematic and co-simulated RTL. The trim search runs on the schematic of dac_core, as offset_trimmed is judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| conversion_tt: worst code error over twelve conversions | 1 LSB | 0 | | | transistors, controller acting |
-| conversion: the same at every corner | 1 LSB | 0 | 8 (unmet) | 0 | transistors, controller acting |
-| power: vdda and vref while converting | 1.1 mW | 0.634 | (0.445) | (0.889) | transistors |
-| offset_trimmed: worst of 10 mismatch samples | 3 mV | 2.09 | 1.59 | 2.53 | schematic, trim search in test mode |
-| offset_untrimmed (stretch): worst of the same samples | none | 13.1 | 12.9 | 12.8 | schematic |
-| decision: 2 mV after a full-scale decision of the opposite sign | 2.3 ns | | 0.514 | | schematic |
-| preamp_noise: input-referred estimate from .noise | 1.5 mV rms | 0.364 | 0.253 | 0.472 | schematic |
-| msb_settle: MSB-subarray step to 3.5 mV | 1.5 ns | | 1.18 | | schematic (layout not drawn yet) |
-| strobe_margin (project row) | at least 0 ns | 0.66 | -0.80 (unmet) | 1.05 | transistors |
-| switch_tracking (project row): tau, worst input | 0.8 ns | (1.05) | 10.5 (unmet) | (0.52) | schematic |
-| switch_pedestal (project row): largest magnitude | 5 mV | -0.35 | -0.24 | -0.49 | schematic |
-| switch_leakage (project row), up to 1.35 V across | 200 nA | 0.035 | 0.003 | 3.8 | schematic |
+| conversion_tt: worst code error over twelve conversions | 1 LSB | 1 | | | transistors, extracted dac_core, controller acting |
+| conversion: the same at every corner | 1 LSB | 1 | 0 | 1 | as above |
+| power: vdda and vref while converting | 1.1 mW | 0.815 | (0.590) | (1.121) | as above |
+| offset_trimmed: worst of 10 mismatch samples | 3 mV | 1.55 | 1.35 | 1.35 | schematic, trim search in test mode |
+| offset_untrimmed (stretch): worst of the same samples | none | 15.75 | 12.25 | 17.45 | schematic |
+| decision: 2 mV after a full-scale decision of the opposite sign | 2.3 ns | | 0.382 | | schematic |
+| preamp_noise: input-referred, poly resistors counted | 1.5 mV rms | 0.394 | 0.299 | 0.496 | schematic, .noise estimate |
+| msb_settle: MSB-subarray step to 3.5 mV | 1.5 ns | | 1.297 | | extracted |
+| strobe_margin (project row) | at least 0 ns | 1.34 | 0.98 | 1.70 | transistors, extracted dac_core |
+| latch_margin (project row) | at least 0 ns | 1.23 | 0.50 | 1.56 | transistors, extracted dac_core |
+| top_plate_parasitic (project row) | 2.5 units | 2.01 | 1.75 | 2.30 | extracted dac_core, schematic preamplifier |
+| switch_tracking (project row): tau, worst input | 0.8 ns | (0.33) | 1.11 (unmet) | (0.24) | extracted dac_core |
+| switch_residue (project row) | 7 mV | 0.08 | 4.64 | 0.01 | extracted dac_core |
+| switch_pedestal (project row): largest magnitude | 5 mV | -2.27 | -2.10 | 2.91 | extracted dac_core |
+| switch_forward_bias (project row) | 0.3 V | 0.170 | 0.163 | 0.159 | extracted dac_core |
+| switch_leakage (project row), up to 1.35 V across | 200 nA | 0.13 | 0.004 | 13.7 | switch schematic |
 | model rows (agreement, DNL, SNDR, reference energy, INL) | | | | | model not built yet |
 | logic bench, reset test and flow rows | | | | | not built yet |
 
-Figures in parentheses are printed at a corner where the row does not apply. The planted fault (two MSB-subarray plates swapped at the drivers) is caught by conversion_tt in the same run.
+Figures in parentheses are printed at a corner where the row does not apply. The channel converts at trim code 1001, which the trim search picks on the nominal channel at all three corners. At tt the code-2 input reads 1, and at ff_hot the five lowest inputs read one low, because the non-switching capacitance makes the lower codes' thresholds high by up to about half an LSB once the trim has centred mid-scale. The dac_core configuration ends SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match and msb_settle 1.297 ns extracted at ss_cold, and the drawn core takes 26 297 um2.
 
-Rows not met yet, and the parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
+The trim bench prints the step and both ends of the range on the first sample of each corner. Offsets are input-referred in test mode at T = 32, so they carry the switch pedestal.
+
+| corner | step, 0111 less 1000 | offset at 0000 | offset at 1111 | offset at 1000 |
+|---|---|---|---|---|
+| tt | 3.15 mV | 22.25 mV | -26.15 mV | -3.05 mV |
+| ss_cold | 3.55 mV | 21.25 mV | -29.45 mV | -5.45 mV |
+| ff_hot | 3.00 mV | 22.85 mV | -23.95 mV | -1.85 mV |
+
+From code 1000 the trim reaches at least 22 mV either way, against untrimmed offsets from -6.2 to +17.5 mV over the 30 samples.
+
+Both planted faults are caught: two crossed MSB-subarray controls at the core's ports fail conversion_tt, and a unit wired to its neighbour's bottom plate in the layout script fails LVS.
+
+Rows not met yet, the parts not built yet and the listed crossed-corner case are in signoff/pending, which CI prints. The crossed corners were run outside CI with `make crossed`, and the design notes hold their table.
 
 ## Ports
 
@@ -64,7 +80,7 @@ In test mode the channel still resamples the input every seven-cycle frame. The 
 
 ## Use
 
-A conversion at typical, printing the twelve codes of the stepped input (about two minutes):
+A conversion at typical on the extracted core, printing the twelve codes of the stepped input (about seven minutes):
 
 ```
 make convert
@@ -76,12 +92,15 @@ The tests, which .ci/run calls: the controller and measurement tests, then the w
 make test
 ```
 
-The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While rows stay open it ends SIGNOFF OPEN.
+The drawn core is built from its Magic script into build/ with `make layout`, and `make layout-plot` redraws its picture in doc/plots. Each block's own bench at the five crossed corners runs outside CI with `make -j4 crossed` (about half an hour of one core a crossing).
 
-The whole of `make test` took 1032 s (17 minutes) of wall time on 8 cores in the run above, most of it the 30 trim searches of about 33 short transients each.
+The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys, Magic, Netgen, KLayout and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While rows stay open it ends SIGNOFF OPEN.
+
+The whole of `make test` took 1979 s (33 minutes) of wall time on 8 cores in the run above. The channel configuration took 1702 s of it, of which 1289 s went to its benches (the 30 trim searches of 24 to 46 short transients each, and three channel runs of about seven minutes on the extracted core) and 413 s to its planted fault, and the dac_core configuration about 280 s.
 
 ## Documents
 
 - doc/design_review.rst: the design review findings, with the test or run that covers each.
 - doc/design_notes.md: design failures met so far, with cause and fix.
 - doc/datasheet.md: figures and curves of the channel.
+- doc/attempts: the three recorded attempts behind switch_tracking, which is listed as out of reach.
