@@ -21,7 +21,7 @@ The MSB capacitor of a binary array is split into an identical copy of the rest 
 
 ## Results
 
-Every figure below is from the clean-clone run of `make test` (which runs `signoff run` on signoff/invar_split.toml and then on signoff/dac_core.toml, 8 cores) on commit 4fbfe59, whose circuits and benches this commit carries unchanged. The run leaves its tables in build/signoff/invar_split/spec/table.md and build/signoff/dac_core/spec/table.md. dac_core (sampling switch, split array, bottom-plate drivers) is drawn, and every channel, switch, array and top-plate bench simulates its extracted netlist, with the comparator and controller as schematic and co-simulated RTL. The trim search runs on the schematic of dac_core, as offset_trimmed is judged.
+Every figure below is from the clean-clone run of `make test` (which runs `signoff run` on signoff/invar_split.toml and then on signoff/dac_core.toml, 8 cores) on commit 0fd56bc, whose circuits and benches this commit carries unchanged (the run of 4fbfe59 before it gave identical figures). The run leaves its tables in build/signoff/invar_split/spec/table.md and build/signoff/dac_core/spec/table.md. dac_core (sampling switch, split array, bottom-plate drivers) is drawn, and every channel, switch, array and top-plate bench simulates its extracted netlist, with the comparator and controller as schematic and co-simulated RTL. The trim search runs on the schematic of dac_core, as offset_trimmed is judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The drawn core is built from its Magic script into build/ with `make layout`, an
 
 The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys, Magic, Netgen, KLayout and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While rows stay open it ends SIGNOFF OPEN.
 
-The whole of `make test` took 1979 s (33 minutes) of wall time on 8 cores in the run above. The channel configuration took 1702 s of it, of which 1289 s went to its benches (the 30 trim searches of 24 to 46 short transients each, and three channel runs of about seven minutes on the extracted core) and 413 s to its planted fault, and the dac_core configuration about 280 s.
+The whole of `make test` took 2054 s (34 minutes) of wall time on 8 cores in the run above. The channel configuration took 1812 s of it, of which 1414 s went to its benches (the 30 trim searches of 24 to 46 short transients each, and three channel runs of about seven minutes on the extracted core) and 398 s to its planted fault, and the dac_core configuration about 250 s.
 
 ## Documents
 

@@ -2,7 +2,7 @@
 
 The channel converts a 0 to 0.9 V single-ended input to six bits at 28.6 MS/s from a 200 MHz bit clock. It is one of six time-interleaved channels of the receiver's ADC. dac_core (sampling switch, split array and bottom-plate drivers) is drawn, and its extracted netlist is what the channel, switch, array and top-plate benches simulate. The preamplifier and latch are simulated from their schematics, and the controller is its RTL in co-simulation.
 
-Figures marked as from the sign-off run come from `make test` on a clean clone of commit 4fbfe59, which runs `signoff run` on both configurations. Figures from a single bench name the `signoff sim` command that made them. The plots are generated files, drawn by doc/plots/plots.tcl (`make plots`, which needs gnuplot) from that run's folder in build/signoff, and the layout picture by doc/plots/core_layout.py (`make layout-plot`).
+Figures marked as from the sign-off run come from `make test` on a clean clone of commit 0fd56bc, which runs `signoff run` on both configurations. Figures from a single bench name the `signoff sim` command that made them. The plots are generated files, drawn by doc/plots/plots.tcl (`make plots`, which needs gnuplot) from that run's folder in build/signoff, and the layout picture by doc/plots/core_layout.py (`make layout-plot`).
 
 ## Operating conditions
 

@@ -55,7 +55,7 @@ The topcap bench itemises the capacitance on the extracted core by charge sharin
 | ss_cold | 40.2 | 62.4 | 12.0 | 1.75 |
 | ff_hot | 29.3 | 58.2 | 12.2 | 2.30 |
 
-These are from the clean-clone sign-off run of commit 4fbfe59 (topcap bench, extracted core). The open switch alone is 32 to 36 fF (switch_open bench, switch schematic), so the drawn wiring accounts for about 26 fF.
+These are from the clean-clone sign-off run of commit 0fd56bc (topcap bench, extracted core). The open switch alone is 32 to 36 fF (switch_open bench, switch schematic), so the drawn wiring accounts for about 26 fF.
 
 - **The lower-half codes read one code low at every corner.** With the first switched-body gate and estimated wiring, the channel bench at trim 1000 read the lower-half codes one low at tt, ss_cold and ff_hot (schematic), with only 0.19 LSB left at n = 2 at ff_hot. Each unit of excess over one moves the threshold of code n up by about (64 - n)/64 LSB before trim. The smaller preamplifier input (see Comparator) was the first lever.
 - **The drawn top plate carried far more than its estimate.** On the first drawn core the extracted non-switching wiring was 28.4 fF (vss 16.4, vin 8.7, switch gate and body nets 2.9), about 12 fF of it inside the array. Magic's extraction puts the MIM top plate on the metal 3 plane, so it sees the substrate and the feeds below it, which the unit's own bottom plate shields in silicon. One unit cut out alone extracts 0.58 fF from top plate to substrate. With the old 15 fF preamplifier that made about 3 units at ff_hot against 2.5, and the extracted channel read code 2 as 0 at ff_hot (channel bench at ff_hot, extracted). We narrowed the switch NMOS from 4 x 7.25 um to 4 x 6 um with a third-size dummy (2 x 4 um), and the top-plate straps and unit contacts to 0.4 um. Still with the old preamplifier, the total then read 2.47 units at ff_hot (topcap bench, extracted core), and the extracted channel at ff_hot converted within 1 LSB. The smaller preamplifier input came on top of that.
