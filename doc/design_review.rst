@@ -110,8 +110,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
    * - S2
      - Closing on F6 alone gains about 0.2 ns, not 1.2 ns, because the main-subarray plates have no held gate and still fall 1.67 ns after F6 with the switch on, kicking the top by up to 0.42 V.
      - margin on conversion and SNDR
-     - Every plate's pre-driver starts with a NAND of its control and held, in the main subarray as in the MSB subarray.
-     - conversion at ss_cold (channel bench), and switch_residue, whose top plate starts from the previous input once every plate is on vss.
+     - Every plate's pre-driver starts with a NAND of its control and held, in the main subarray as in the MSB subarray. The plates still reach vss after the gate has closed, through the three stages behind the NAND (L1).
+     - conversion at ss_cold (channel bench), and switch_residue, whose top plate starts from the previous input and takes the plates' fall through the closed switch.
    * - S3
      - On the study's figures no gate meets tau 0.8 ns, a 5 mV pedestal and 1.6 units of top-plate capacitance together.
      - a project row is missed either way
@@ -127,3 +127,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - the work's own check is missed, and parasitic bipolars are not in the models
      - Each body joins vin only after a four-inverter delay from the gate, and the rails and the joins never overlap. The bodies return to vss and vdda after the gate opens, and held rises only when the rails are on. The dac_step bench prints how far held trails the plate control (held_lag_ns).
      - switch_forward_bias at every corner (switch_window bench, two conversions across the full input range).
+   * - L1
+     - Found in the closing read of the channel waveforms. held falls 0.28 to 0.46 ns after F6, and the gate closes one gate later, but the plates reach half of vref only 0.27 to 0.49 ns after held, through the NAND, taper, drive and output stages. So the plates fall with the switch already on. Their drive stages first kick them 0.12 to 0.16 V above vref through the output devices' overlap (top plate to 1.03 V), then their fall pulls the input pin from 0.865 V down to 0.53 to 0.60 V for about a nanosecond behind the 50 ohm source. The figures come from the channel bench's deck of the clean-clone run of 0fd56bc at tt, ss_cold and ff_hot, rerun to 80 ns with the plates, held and vin saved.
+     - open, a system margin. In the six-way interleaved ADC the input is shared, so a neighbour that samples within about a nanosecond after this channel's F6 would take the kick. The channel's own codes are unaffected, and switch_residue includes the recovery.
+     - Not fixed. Holding the gate until a replica of the driver delay, or the plates themselves, show vss would cost 0.3 to 0.5 ns of the window, and the residue at ss_cold (4.64 mV against 7 mV) leaves too little for that without a wider switch. Grounding the plates before F6, once the last decision is latched, is the other way, as the design review allowed for the closing edge.
+     - No row yet. Listed in signoff/pending as input_kick_at_closing, for a row on the input disturbance at the closing edge.

@@ -105,4 +105,5 @@ The trim search runs the channel in test mode at T = 32 on the schematic of dac_
 - tau is 1.11 ns at ss_cold against the project's 0.8 ns. Three wider gates reached 0.84 ns at best and put more on the top plate than its share, so the row is listed in signoff/pending with its records.
 - The lower codes carry up to about half an LSB after the trim at tt and ff_hot, where conversion reads one code low at the low end. The 2.5-unit top-plate budget allows this by design.
 - At the crossing of ss devices with low R and C at 1.62 V and -20 C (run outside CI with `make crossed`), one of the twelve inputs leaves its last residue almost on the comparator's threshold, and the decision is registered 0.04 ns inside the setup time of F6. The code still reads right. The design notes give the table of all five crossings.
+- At the closing edge the bottom plates fall about 0.3 to 0.5 ns after the switch has closed, and the input pin dips by about 0.3 V for about a nanosecond behind a 50 ohm source. The design review lists this as L1. It does not reach this channel's codes, but a channel that shares the input must not sample in that nanosecond.
 - The controller's delays come from Liberty by supply, not from a routed controller.

@@ -16,6 +16,8 @@ Each entry is a failure met while building the channel, with its cause and what 
 - **The PMOS dummy cost about 10 fF at ff_hot.** It is on in hold. We dropped it, and the PMOS charge now covers the rest of the NMOS charge from mid-range up. The NMOS dummy is a third of the switch NMOS (2 x 4 um), since a larger one costs top-plate capacitance for no gain in pedestal.
 - **held rose after the plate controls in the drawn core.** On the first drawn core held rose about 1.9 ns after F0 at ss_cold, 0.8 ns after cm4, against 0.68 ns after F0 on the schematic (switch bench at ss_cold). The 1 um devices of the body sequence were driving the drawn wiring. Timed from cm4, the MSB step then settled in 2.29 ns (dac_step at ss_cold, extracted). dac_step now times the step from the later of cm4 and held and prints held_lag_ns. held is now NOR(open_request_b, rail_b), four gates after open_request, and the gates on the opening path are wider. Extracted at ss_cold it leads cm4 by 0.41 ns (held_lag_ns = -0.41, `signoff run` on the dac_core configuration).
 
+- **The plates fall after the switch has closed.** held falls 0.28 to 0.46 ns after F6 and closes the gate one gate later, but the plates reach half of vref 0.27 to 0.49 ns after held, behind the NAND, taper, drive and output stages. The drive stages first kick the plates 0.12 to 0.16 V above vref through the output devices' overlap, which lifts the top plate to 1.03 V. The fall that follows goes through the closed switch and pulls the input pin from 0.865 V to 0.53 to 0.60 V for about a nanosecond behind the 50 ohm source (the channel bench's deck from the clean-clone run of 0fd56bc at tt, ss_cold and ff_hot, rerun to 80 ns with the plates, held and vin saved). The codes are unaffected, and switch_residue includes the recovery. On a shared input of the interleaved ADC, though, a neighbouring channel sampling within about a nanosecond would take the kick. Delaying the gate until the plates are on vss costs 0.3 to 0.5 ns of window that the residue at ss_cold cannot spare with this switch, so this is still open and listed.
+
 ## Bottom-plate drivers
 
 - **msb_settle was 1.70 ns at ss_cold** with 2 um of low-Vt pull-up a unit. The pull-up has little overdrive from 0.9 V, and the main-side NMOS let the plates bounce by 46 mV. Doubling the output stage to 4 um PMOS and 1 um NMOS a unit, with the tapers scaled to match, gave 1.16 ns on the schematic with estimated wire loads.
