@@ -1,8 +1,10 @@
-Sampling switch schematic: open-switch leakage and top-plate capacitance
+Sampling switch: open-switch leakage, top-plate capacitance and hold feedthrough
 
-* The switch alone, from its own schematic, because the configurations list the drawn
-* dac_core as the leaf and supply no sample_switch.
+* Leakage and capacitance use the switch alone, from its own schematic, because the
+* configurations list the drawn dac_core as the leaf and supply no sample_switch. The
+* feedthrough uses dac_core as the configuration gives it.
 .include $ROOT/circuits/sample_switch.spice
+.include $ROOT/circuits/dac_core.spice
 
 vlow low 0 0
 
@@ -38,8 +40,45 @@ vcap_in cap_in 0 0.45
 vcap_top cap_top 0 pwl(0 0.3 10n 0.3 70n 1.5)
 xcap cap_in cap_top low low low low cap_held vdda_cap 0 sample_switch
 
+* HOLD FEEDTHROUGH
+* Two cores sample one end of the range after a hold (closing on F at 5.025 ns, opening on
+* F0 at 15.025 ns) and keep every plate on vss. 2 ns after F0 the input steps across the
+* whole range, up on one core and down on the other, while the switch is open. The top
+* plate's move per volt of input is the feedthrough.
+.param tdel = '(vdd < 1.7) ? 1.0n : ((vdd < 1.9) ? 0.45n : 0.3n)'
+.param tedge = 0.15n
+vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+rclk clk_src clk 50
+vsamp samp_src 0 pwl(0 0 {5.025n+tdel} 0 {5.025n+tdel+tedge} {vdd} {15.025n+tdel} {vdd} {15.025n+tdel+tedge} 0)
+rsamp samp_src samp 500
+varm_open arm_open_src 0 pwl(0 0 {12.525n+tdel} 0 {12.525n+tdel+tedge} {vdd} {17.525n+tdel} {vdd} {17.525n+tdel+tedge} 0)
+rarm_open arm_open_src arm_open 500
+varm_close arm_close_src 0 pwl(0 0 {2.525n+tdel} 0 {2.525n+tdel+tedge} {vdd} {7.525n+tdel} {vdd} {7.525n+tdel+tedge} 0)
+rarm_close arm_close_src arm_close 500
+vtrim_high trim_high 0 {vdd}
+vdda_ft vdda_ft_src 0 {vdd}
+rdda_ft vdda_ft_src vdda_ft 0.5
+
+vft_up ft_up_src 0 pwl(0 0 17n 0 18n 0.9)
+rft_up ft_up_src ft_up 50
+vref_up ref_up_src 0 {vref}
+rref_up ref_up_src ref_up_pad 10
+lref_up ref_up_pad ref_up 1n
+xdac_up ft_up top_up clk samp arm_open arm_close held_up low low low low low low low low low low low
++ ref_up vdda_ft 0 dac_core
+xpre_up top_up ref_up outp_up outm_up trim_high low low low vdda_ft 0 preamp ; next stage at trim 1000
+
+vft_down ft_down_src 0 pwl(0 0.9 17n 0.9 18n 0)
+rft_down ft_down_src ft_down 50
+vref_down ref_down_src 0 {vref}
+rref_down ref_down_src ref_down_pad 10
+lref_down ref_down_pad ref_down 1n
+xdac_down ft_down top_down clk samp arm_open arm_close held_down low low low low low low low low low low low
++ ref_down vdda_ft 0 dac_core
+xpre_down top_down ref_down outp_down outm_down trim_high low low low vdda_ft 0 preamp ; next stage at trim 1000
+
 .tran 50p 72n 0 200p
-.save i(vlk000_lo) i(vlk000_hi) i(vlk045_lo) i(vlk045_hi) i(vlk090_lo) i(vlk090_hi) i(vcap_top) v(cap_top)
+.save v(top_up) v(top_down) v(ft_up) v(ft_down) i(vlk000_lo) i(vlk000_hi) i(vlk045_lo) i(vlk045_hi) i(vlk090_lo) i(vlk090_hi) i(vcap_top) v(cap_top)
 
 * LEAKAGE
 .meas tran i000_lo avg i(vlk000_lo) from=40n to=50n
@@ -62,5 +101,14 @@ xcap cap_in cap_top low low low low cap_held vdda_cap 0 sample_switch
 .meas tran ctop_ff_top090 param='-i_cap090 / 2e7 * 1e15'
 .meas tran ctop_ff_top135 param='-i_cap135 / 2e7 * 1e15'
 .meas tran ctop_ff param='max(max(ctop_ff_top045, ctop_ff_top090), ctop_ff_top135)'
+
+* HOLD FEEDTHROUGH
+.meas tran top_up_before find v(top_up) at=16.9n
+.meas tran top_up_after find v(top_up) at=21n
+.meas tran top_down_before find v(top_down) at=16.9n
+.meas tran top_down_after find v(top_down) at=21n
+.meas tran feedthrough_up param='(top_up_after - top_up_before) / 0.9 * 1e3'
+.meas tran feedthrough_down param='(top_down_after - top_down_before) / -0.9 * 1e3'
+.meas tran feedthrough_mv_per_v param='max(abs(feedthrough_up), abs(feedthrough_down))'
 
 .end

@@ -17,22 +17,25 @@ vtrim_low trim_low 0 0
 vlow low 0 0
 
 * FULL-RANGE COPIES
-* Two conversions in a row with the controller's window: frame A samples one end of the
-* range and converts it (F0A at 20.025 ns), the input then steps to the other end while
-* the switch is open, and frame B samples it between F6 (50.025 ns) and F0B (55.025 ns)
-* and starts its own conversion with the MSB step. Every plate is on vss from the
-* closing edge, so the top plate starts frame B at the previous input.
+* Two conversions in a row with the controller's window, after a hold as the controller
+* gives it on leaving reset: the switch is open while cboot charges, closes on F at
+* 15.025 ns, and frame A samples one end of the range and converts it (F0A at 20.025 ns).
+* The input then steps to the other end while the switch is open, and frame B samples it
+* between F6 (50.025 ns) and F0B (55.025 ns) and starts its own conversion with the MSB
+* step. Every plate is on vss from the closing edge, so the top plate starts frame B at
+* the previous input.
+.param f6a = 15.025n
 .param f0a = 20.025n
 .param f6 = 50.025n
 .param f0b = 55.025n
-vsamp_frame samp_frame_src 0 pwl(0 {vdd} {f0a+tdel} {vdd} {f0a+tdel+tedge} 0 {f6+tdel} 0 {f6+tdel+tedge} {vdd}
-+ {f0b+tdel} {vdd} {f0b+tdel+tedge} 0)
+vsamp_frame samp_frame_src 0 pwl(0 0 {f6a+tdel} 0 {f6a+tdel+tedge} {vdd} {f0a+tdel} {vdd} {f0a+tdel+tedge} 0
++ {f6+tdel} 0 {f6+tdel+tedge} {vdd} {f0b+tdel} {vdd} {f0b+tdel+tedge} 0)
 rsamp_frame samp_frame_src samp_frame 500
 varm_open_frame arm_open_frame_src 0 pwl(0 0 {f0a-2.5n+tdel} 0 {f0a-2.5n+tdel+tedge} {vdd} {f0a+2.5n+tdel} {vdd}
 + {f0a+2.5n+tdel+tedge} 0 {f0b-2.5n+tdel} 0 {f0b-2.5n+tdel+tedge} {vdd} {f0b+2.5n+tdel} {vdd} {f0b+2.5n+tdel+tedge} 0)
 rarm_open_frame arm_open_frame_src arm_open_frame 500
-varm_close_frame arm_close_frame_src 0 pwl(0 0 {f6-2.5n+tdel} 0 {f6-2.5n+tdel+tedge} {vdd} {f0b-2.5n+tdel} {vdd}
-+ {f0b-2.5n+tdel+tedge} 0)
+varm_close_frame arm_close_frame_src 0 pwl(0 0 {f6a-2.5n+tdel} 0 {f6a-2.5n+tdel+tedge} {vdd} {f0a-2.5n+tdel} {vdd}
++ {f0a-2.5n+tdel+tedge} 0 {f6-2.5n+tdel} 0 {f6-2.5n+tdel+tedge} {vdd} {f0b-2.5n+tdel} {vdd} {f0b-2.5n+tdel+tedge} 0)
 rarm_close_frame arm_close_frame_src arm_close_frame 500
 vcmt_frame cmt_frame_src 0 pwl(0 0 {f0a+tdel} 0 {f0a+tdel+tedge} {vdd} {f6+tdel} {vdd} {f6+tdel+tedge} 0
 + {f0b+tdel} 0 {f0b+tdel+tedge} {vdd})
@@ -106,16 +109,29 @@ xdac_down in_down top_down clk samp_frame arm_open_frame arm_close_frame held_do
 xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim_low vdda_down 0 preamp ; next stage at trim 1000
 
 .tran 5p 84n 0 20p
-* Internal nodes carry the flat names of the extracted core (xswitch_gate_n).
-.save v(clk) v(top_up) v(in_up) v(in_up_src) v(vdda_up) v(xdac_up.xswitch_body_n) v(xdac_up.xswitch_body_p)
-+ v(top_down) v(in_down) v(in_down_src) v(vdda_down) v(xdac_down.xswitch_body_n) v(xdac_down.xswitch_body_p)
-+ v(xdac_up.xswitch_gate_n)
+* Internal nodes carry the flat names of the extracted core (xswitch_boost).
+.save v(clk)
++ v(top_up) v(in_up) v(in_up_src) v(vdda_up) v(xdac_up.xswitch_boost) v(xdac_up.xswitch_cap_top) v(xdac_up.xswitch_cap_bottom) v(xdac_up.xswitch_pass_gate) v(xdac_up.xswitch_pass_mid) v(xdac_up.xswitch_pull_mid) v(xdac_up.xswitch_gate_p) v(xdac_up.xswitch_body_n) v(xdac_up.xswitch_body_p)
++ v(top_down) v(in_down) v(in_down_src) v(vdda_down) v(xdac_down.xswitch_boost) v(xdac_down.xswitch_cap_top) v(xdac_down.xswitch_cap_bottom) v(xdac_down.xswitch_pass_gate) v(xdac_down.xswitch_pass_mid) v(xdac_down.xswitch_pull_mid) v(xdac_down.xswitch_gate_p) v(xdac_down.xswitch_body_n) v(xdac_down.xswitch_body_p)
 
-* CLOSING
-* From F6 to the NMOS gate crossing vdd/2 on the full-range copies
+* CLOSING AFTER OPENING
+* The boosted gate through vin + vt: its rise after F6 and its falls after F0A and F0B, each
+* from its own clock edge. In the interleaved ring a channel closes on the edge on which
+* its neighbour opens, so the latest opening is set against the earliest closing.
+.param vt = 0.45
+.meas tran t_f0a when v(clk)='vdd/2' fall=1 td=19n
 .meas tran t_f6 when v(clk)='vdd/2' fall=1 td=49n
-.meas tran t_close_up when v(xdac_up.xswitch_gate_n)='vdd/2' rise=1 td=49n
-.meas tran close_ns param='(t_close_up - t_f6) * 1e9'
+.meas tran t_f0b when v(clk)='vdd/2' fall=1 td=54n
+.meas tran t_on_up when par('v(xdac_up.xswitch_boost) - v(in_up)')=vt rise=1 td=49n
+.meas tran t_offa_up when par('v(xdac_up.xswitch_boost) - v(in_up)')=vt fall=1 td=19n
+.meas tran t_offb_up when par('v(xdac_up.xswitch_boost) - v(in_up)')=vt fall=1 td=54n
+.meas tran t_on_down when par('v(xdac_down.xswitch_boost) - v(in_down)')=vt rise=1 td=49n
+.meas tran t_offa_down when par('v(xdac_down.xswitch_boost) - v(in_down)')=vt fall=1 td=19n
+.meas tran t_offb_down when par('v(xdac_down.xswitch_boost) - v(in_down)')=vt fall=1 td=54n
+.meas tran close_ns param='(min(t_on_up, t_on_down) - t_f6) * 1e9'
+.meas tran open_a_ns param='(max(t_offa_up, t_offa_down) - t_f0a) * 1e9'
+.meas tran open_b_ns param='(max(t_offb_up, t_offb_down) - t_f0b) * 1e9'
+.meas tran close_after_open_ns param='close_ns - max(open_a_ns, open_b_ns)'
 
 * TRACKING RESIDUE
 * Top plate against the generator at the F0 clock edge after the full-range step
@@ -149,5 +165,60 @@ xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim
 .meas tran forward_v_up param='max(max(max(fb_up_nt, fb_up_ni), max(fb_up_nw, fb_up_nd)), max(max(fb_up_ns, fb_up_pt), max(max(fb_up_pi, fb_up_ps), fb_up_pd)))'
 .meas tran forward_v_down param='max(max(max(fb_down_nt, fb_down_ni), max(fb_down_nw, fb_down_nd)), max(max(fb_down_ns, fb_down_pt), max(max(fb_down_pi, fb_down_ps), fb_down_pd)))'
 .meas tran forward_v param='max(forward_v_up, forward_v_down)'
+
+* DEVICE VOLTAGES
+* Largest voltage across any two terminals of every device on boost, cap_top or pass_gate
+* (the switch NMOS, xcharge, xpass, xpass_off, xpull_cas, xpass_cas and ckick) and across
+* cboot, over both conversions
+.meas tran across_up_boost_top max par('abs(v(xdac_up.xswitch_boost) - v(top_up))') from=1n to=84n
+.meas tran across_up_boost_in max par('abs(v(xdac_up.xswitch_boost) - v(in_up))') from=1n to=84n
+.meas tran across_up_boost_body_n max par('abs(v(xdac_up.xswitch_boost) - v(xdac_up.xswitch_body_n))') from=1n to=84n
+.meas tran across_up_top_in max par('abs(v(top_up) - v(in_up))') from=1n to=84n
+.meas tran across_up_top_body_n max par('abs(v(top_up) - v(xdac_up.xswitch_body_n))') from=1n to=84n
+.meas tran across_up_in_body_n max par('abs(v(in_up) - v(xdac_up.xswitch_body_n))') from=1n to=84n
+.meas tran across_up_cap_top_boost max par('abs(v(xdac_up.xswitch_cap_top) - v(xdac_up.xswitch_boost))') from=1n to=84n
+.meas tran across_up_cap_top_vdda max par('abs(v(xdac_up.xswitch_cap_top) - v(vdda_up))') from=1n to=84n
+.meas tran across_up_boost_vdda max par('abs(v(xdac_up.xswitch_boost) - v(vdda_up))') from=1n to=84n
+.meas tran across_up_boost_pass_gate max par('abs(v(xdac_up.xswitch_boost) - v(xdac_up.xswitch_pass_gate))') from=1n to=84n
+.meas tran across_up_pass_gate_cap_top max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_cap_top))') from=1n to=84n
+.meas tran across_up_boost_pull_mid max par('abs(v(xdac_up.xswitch_boost) - v(xdac_up.xswitch_pull_mid))') from=1n to=84n
+.meas tran across_up_vdda_pull_mid max par('abs(v(vdda_up) - v(xdac_up.xswitch_pull_mid))') from=1n to=84n
+.meas tran across_up_cap_top_cap_bottom max par('abs(v(xdac_up.xswitch_cap_top) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_up_pass_gate_vdda max par('abs(v(xdac_up.xswitch_pass_gate) - v(vdda_up))') from=1n to=84n
+.meas tran across_up_pass_gate_pass_mid max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_pass_mid))') from=1n to=84n
+.meas tran across_up_pass_gate_cap_bottom max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_up_vdda_pass_mid max par('abs(v(vdda_up) - v(xdac_up.xswitch_pass_mid))') from=1n to=84n
+.meas tran across_up_vdda_cap_bottom max par('abs(v(vdda_up) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_up_pass_mid_cap_bottom max par('abs(v(xdac_up.xswitch_pass_mid) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_up_pass_gate_gate_p max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_gate_p))') from=1n to=84n
+.meas tran across_down_boost_top max par('abs(v(xdac_down.xswitch_boost) - v(top_down))') from=1n to=84n
+.meas tran across_down_boost_in max par('abs(v(xdac_down.xswitch_boost) - v(in_down))') from=1n to=84n
+.meas tran across_down_boost_body_n max par('abs(v(xdac_down.xswitch_boost) - v(xdac_down.xswitch_body_n))') from=1n to=84n
+.meas tran across_down_top_in max par('abs(v(top_down) - v(in_down))') from=1n to=84n
+.meas tran across_down_top_body_n max par('abs(v(top_down) - v(xdac_down.xswitch_body_n))') from=1n to=84n
+.meas tran across_down_in_body_n max par('abs(v(in_down) - v(xdac_down.xswitch_body_n))') from=1n to=84n
+.meas tran across_down_cap_top_boost max par('abs(v(xdac_down.xswitch_cap_top) - v(xdac_down.xswitch_boost))') from=1n to=84n
+.meas tran across_down_cap_top_vdda max par('abs(v(xdac_down.xswitch_cap_top) - v(vdda_down))') from=1n to=84n
+.meas tran across_down_boost_vdda max par('abs(v(xdac_down.xswitch_boost) - v(vdda_down))') from=1n to=84n
+.meas tran across_down_boost_pass_gate max par('abs(v(xdac_down.xswitch_boost) - v(xdac_down.xswitch_pass_gate))') from=1n to=84n
+.meas tran across_down_pass_gate_cap_top max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_cap_top))') from=1n to=84n
+.meas tran across_down_boost_pull_mid max par('abs(v(xdac_down.xswitch_boost) - v(xdac_down.xswitch_pull_mid))') from=1n to=84n
+.meas tran across_down_vdda_pull_mid max par('abs(v(vdda_down) - v(xdac_down.xswitch_pull_mid))') from=1n to=84n
+.meas tran across_down_cap_top_cap_bottom max par('abs(v(xdac_down.xswitch_cap_top) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_down_pass_gate_vdda max par('abs(v(xdac_down.xswitch_pass_gate) - v(vdda_down))') from=1n to=84n
+.meas tran across_down_pass_gate_pass_mid max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_pass_mid))') from=1n to=84n
+.meas tran across_down_pass_gate_cap_bottom max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_down_vdda_pass_mid max par('abs(v(vdda_down) - v(xdac_down.xswitch_pass_mid))') from=1n to=84n
+.meas tran across_down_vdda_cap_bottom max par('abs(v(vdda_down) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_down_pass_mid_cap_bottom max par('abs(v(xdac_down.xswitch_pass_mid) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_down_pass_gate_gate_p max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_gate_p))') from=1n to=84n
+.meas tran across_0 param='max(max(max(across_up_boost_top, across_up_boost_in), max(across_up_boost_body_n, across_up_top_in)), max(max(across_up_top_body_n, across_up_in_body_n), across_up_cap_top_boost))'
+.meas tran across_1 param='max(max(max(across_up_cap_top_vdda, across_up_boost_vdda), max(across_up_boost_pass_gate, across_up_pass_gate_cap_top)), max(max(across_up_boost_pull_mid, across_up_vdda_pull_mid), across_up_cap_top_cap_bottom))'
+.meas tran across_2 param='max(max(max(across_up_pass_gate_vdda, across_up_pass_gate_pass_mid), max(across_up_pass_gate_cap_bottom, across_up_vdda_pass_mid)), max(max(across_up_vdda_cap_bottom, across_up_pass_mid_cap_bottom), across_up_pass_gate_gate_p))'
+.meas tran across_3 param='max(max(max(across_down_boost_top, across_down_boost_in), max(across_down_boost_body_n, across_down_top_in)), max(max(across_down_top_body_n, across_down_in_body_n), across_down_cap_top_boost))'
+.meas tran across_4 param='max(max(max(across_down_cap_top_vdda, across_down_boost_vdda), max(across_down_boost_pass_gate, across_down_pass_gate_cap_top)), max(max(across_down_boost_pull_mid, across_down_vdda_pull_mid), across_down_cap_top_cap_bottom))'
+.meas tran across_5 param='max(max(max(across_down_pass_gate_vdda, across_down_pass_gate_pass_mid), max(across_down_pass_gate_cap_bottom, across_down_vdda_pass_mid)), max(max(across_down_vdda_cap_bottom, across_down_pass_mid_cap_bottom), across_down_pass_gate_gate_p))'
+.meas tran across_v param='max(max(max(across_0, across_1), max(across_2, across_3)), max(across_4, across_5))'
+.meas tran stress_margin_v param='vdd - across_v'
 
 .end

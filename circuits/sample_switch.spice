@@ -1,25 +1,25 @@
 .subckt sample_switch vin top clk samp arm_open arm_close held vdda vss
 
 * TRANSMISSION GATE
-* NMOS-dominant, for tau near 1.2 ns at ss_cold with both bodies on vin. The NMOS sits in
-* an isolated p-well (body_n, deep n-well on vdda), the PMOS in an n-well of its own
-* (body_p), and the top plate is on the inner diffusions of both. The widths are set by
-* the non-switching top-plate budget at ff_hot, and the PMOS is wide for its share
-* because it carries the tracking near 0.9 V, where the NMOS has 0.7 V of gate drive.
-xswitch_n top gate_n vin body_n sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 4 x 6 um
-xswitch_p top gate_p vin body_p sky130_fd_pr__pfet_01v8_lvt w=14.6 l=0.35 nf=4 ad=2.117 as=3.1755 pd=15.76 ps=23.64 ; 4 x 3.65 um, shortest binned low-Vt PMOS
+* The NMOS carries the whole range on its boosted gate, so its on-resistance hardly moves
+* with the input, and the PMOS is kept small because its conductance does. The NMOS sits
+* in an isolated p-well (body_n, deep n-well on vdda), the PMOS in an n-well of its own
+* (body_p), and the top plate is on the inner diffusions of both.
+xswitch_n top boost vin body_n sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 4 x 6 um, tau near 0.3 ns at ss_cold
+xswitch_p top gate_p_late vin body_p sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; small, so that tau hardly moves with the input
 
 * CHARGE-INJECTION DUMMY
-* A third of the NMOS, in the plain substrate, on in hold. In the switched p-well its
-* charge followed the body return and moved the pedestal by -5 mV at a 0.9 V input. The
-* PMOS charge covers the rest of the NMOS charge from mid-range up, and a larger dummy
-* would cost top-plate capacitance for no gain in the pedestal. There is no PMOS dummy.
-* The outer diffusions reach the top plate through a metal 1 resistor of a fraction of
-* an ohm. Without it the dummy's source and drain would share a net, and Magic's
-* ext2spice then books the whole top-plate diffusion once more on the dummy (10 fF at
-* ff_hot in the extracted core).
-xdummy_n top gate_p top_dummy vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-rdummy top top_dummy sky130_fd_pr__res_generic_m1 w=0.3 l=0.3
+* A MIM capacitor from gate_p_late to the top plate puts back a fixed charge as the
+* switch opens. The boosted NMOS leaves a charge that hardly moves with the input, so a
+* capacitor matches it over the range where an NMOS dummy, whose own charge falls as the
+* input rises, left a 7 mV spread. gate_p_late is gate_p through two inverters, so that
+* the PMOS and the capacitor act as boost falls through vin plus a threshold, and not
+* while the NMOS still conducts and vin would refill the top plate.
+xcompensate top gate_p_late sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; 17 fF, the NMOS charge at mid-range
+xlate_b_n gate_p_late_b gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate_b_p gate_p_late_b gate_p vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlate_n gate_p_late gate_p_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlate_p gate_p_late gate_p_late_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * BODY SWITCHES
 * Each body joins vin only once the top has come within 0.3 V of vin, so that no
@@ -68,14 +68,72 @@ xheld_po held_p1 open_request_b vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf
 xheld_pr held rail_b held_p1 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; opening edge
 
 * GATE DRIVE
-* gate_n = NOR(open_request, held), so the switch closes only after held has fallen.
-xgate_n_no gate_n open_request vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; opening edge into 60 fF
-xgate_n_nh gate_n held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_n_po gate_n_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xgate_n_ph gate_n held gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* gate_n is the logic-level copy of the switch gate, for the PMOS, the dummy, the body
+* chain and the bootstrap. gate_n = NOR(open_request, held_late), where held_late trails
+* held by the plate drivers' four stages, so that the switch closes only once every plate
+* is on vss and the plates' fall does not reach the input.
+xplate1_n plate1 held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xplate1_p plate1 held vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplate2_n held_late plate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall, the closing edge
+xplate2_p held_late plate1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xgate_n_no gate_n open_request vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; opening edge
+xgate_n_nh gate_n held_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_n_po gate_n_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate_n_ph gate_n held_late gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 xgate_p_n gate_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; PMOS gate and NMOS dummy, 45 fF
+xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; PMOS gate, kick and pull
+
+* BOOTSTRAP
+* cboot is charged to vdda while the switch is open. On closing, gate_n takes pass_gate to
+* cap_bottom, still on vss, and xpass shares cboot with boost, so the switch closes at
+* about the logic level. Once the bodies have joined vin, lift takes cap_bottom to vin and
+* boost rides to vin plus the stored charge. On opening, gate_p kicks pass_gate up through
+* ckick, which shuts xpass before boost moves, pull drains boost alone through the
+* cascode, and ground takes cboot back to vss at the same time, so cap_top falls with
+* boost and no two terminals see more than vdda. The cascode has a p-well of its own,
+* which keeps its drain within vdda of its body.
+xcboot cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.55 pF, ten times the boost node
+xckick pass_gate gate_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 35 fF, three times pass_gate
+xcharge cap_top boost vdda cap_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass boost pass_gate cap_top cap_top sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; boost up within 0.1 ns
+xpass_off pass_gate boost cap_top cap_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_cas pass_gate vdda pass_mid cap_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_on pass_mid gate_n cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpull_cas boost vdda pull_mid pull_mid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low Vt and twice pull, so that pull_mid stays high while boost falls
+xpull pull_mid gate_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range
+
+* lift = NOR(join_b, gate_p), so lift waits for the bodies on closing and drops on the
+* opening edge. ground = NOR(lift, join AND gate_n) holds cap_bottom on vss until the
+* bodies have joined, against the kick on pass_gate, and never overlaps lift.
+xlift_nj lift join_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlift_ng lift gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlift_pj lift_p1 join_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlift_pg lift gate_p lift_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xground_nl ground lift vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xground_nj ground join ground_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xground_ng ground_n1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xground_pl ground_p1 lift vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xground_pj ground join ground_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xground_pg ground gate_n ground_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SWITCH SENSE
+* pull_mid follows boost once boost is below the cascode's gate less a threshold, so a
+* low-threshold inverter on it sees boost fall under about 0.4 V, which is below vin plus
+* the switch threshold at every input. The bodies and held wait for it.
+xsense_n off pull_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, for a low threshold
+xsense_p off pull_mid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon_n on_sense off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p on_sense off vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* release = NOR(open_request_b, on_sense): the opening has begun and the switch is off
+xrelease_no release open_request_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_ns release on_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_po release_p1 open_request_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrelease_ps release on_sense release_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BODY SEQUENCE
 * The chain holds ready_b high until the gate has been on long enough for the top to come
@@ -99,10 +157,10 @@ xready_no ready_n1 open_request_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=
 xready_po ready_b open_request_b vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xready_pd ready_b delayed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* join = NOR(open_request, rail)
-xjoin_no join open_request vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* join = NOR(release, rail), so the bodies stay on vin until the switch is seen off
+xjoin_no join release vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xjoin_nr join rail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjoin_po join_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xjoin_po join_p1 release vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xjoin_pr join rail join_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xjoin_inv_n join_b join vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xjoin_inv_p join_b join vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
