@@ -5,6 +5,7 @@ namespace eval figures {
         cap_cmt_ff cap_cn4_ff cap_cn3_ff cap_cn2_ff cap_cn1_ff cap_cn0_ff cap_fixed_ff
         tau_in000_ns tau_in022_ns tau_in045_ns tau_in068_ns tau_in090_ns
         pedestal_in000_mv pedestal_in022_mv pedestal_in045_mv pedestal_in068_mv pedestal_in090_mv
+        aperture_in000_ps aperture_in022_ps aperture_in045_ps aperture_in068_ps aperture_in090_ps
         offset_mv noise_mv seed}
 }
 
@@ -54,8 +55,10 @@ proc figures::readParameters {path} {
 }
 
 # RECORD FILE
-# "index code vin_sampled_v charge_split_fc charge_binary_fc" a conversion,
-# closed by "end N". Returns the records as lists in that order.
+# "index code vin_v charge_split_fc charge_binary_fc held_v opened_ns" a
+# conversion, closed by "end N". vin_v is the input at F0 and held_v the top
+# plate once the switch has turned off. Returns the records as lists in that
+# order.
 proc figures::readRecord {path} {
     set records {}
     set ended ""
@@ -72,22 +75,22 @@ proc figures::readRecord {path} {
         if {[regexp {^end\s+(\d+)$} $line -> ended]} {
             continue
         }
-        if {[llength $line] != 5} {
+        if {[llength $line] != 7} {
             error "record file line $number has [llength $line] fields: $line"
         }
-        lassign $line index code vin split binary
+        lassign $line index code vin split binary held opened
         if {$index ne [llength $records]} {
             error "record file line $number has index $index, expected [llength $records]"
         }
         if {![string is integer -strict $code] || $code < 0 || $code > 63} {
             error "record file line $number: code $code is not 0 to 63"
         }
-        foreach value [list $vin $split $binary] {
+        foreach value [list $vin $split $binary $held $opened] {
             if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "record file line $number: $value is not a number"
             }
         }
-        lappend records [list $index $code $vin $split $binary]
+        lappend records [list $index $code $vin $split $binary $held $opened]
     }
     if {$ended eq ""} {
         error "record file $path has no end line, so the run did not finish"
@@ -176,6 +179,21 @@ proc figures::linearity {codes levels} {
     return [list [expr {abs($dnlWorst)}] [expr {abs($inlWorst)}] [expr {$dnlAt + 1}] [expr {$inlAt + 1}]]
 }
 
+# SIGNAL BIN
+# An input above half the sample rate folds back: cycles per record reduced
+# modulo the record, and mirrored about its middle.
+proc figures::signalBin {cycles count} {
+    if {![string is integer -strict $cycles] || $cycles <= 0} {
+        error "$cycles is not a positive number of cycles"
+    }
+    set bin [expr {$cycles % $count}]
+    set bin [expr {min($bin, $count - $bin)}]
+    if {$bin == 0 || 2 * $bin == $count} {
+        error "$cycles cycles in $count samples fold onto DC or half the sample rate"
+    }
+    return $bin
+}
+
 # SNDR OF A COHERENT RECORD
 # The record holds exactly cycles periods of the input, so the signal sits in
 # one bin; everything else but DC is noise and distortion.
@@ -184,9 +202,7 @@ proc figures::sndr {samples cycles} {
     if {$count < 16} {
         error "$count samples are too few for an SNDR"
     }
-    if {$cycles <= 0 || 2 * $cycles >= $count} {
-        error "$cycles cycles in $count samples do not lie below half the sample rate"
-    }
+    set cycles [signalBin $cycles $count]
     set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
     set total 0.0
     set re 0.0

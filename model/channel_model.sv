@@ -27,9 +27,10 @@ module channel_model (
 );
 
     localparam real STROBE_DELAY = 1.5;   // ns after the rising edge
+    localparam real TURN_OFF_LIMIT = 2.0; // ns after F0, where the benches step the input
 
     // PARAMETER FILE
-    localparam int KEYS = 27;
+    localparam int KEYS = 32;
     string key_names [0:KEYS-1] = '{
         "vref_v", "lsb_v",
         "cap_cm4_ff", "cap_cm3_ff", "cap_cm2_ff", "cap_cm1_ff", "cap_cm0_ff", "cap_cmt_ff",
@@ -38,6 +39,8 @@ module channel_model (
         "tau_in000_ns", "tau_in022_ns", "tau_in045_ns", "tau_in068_ns", "tau_in090_ns",
         "pedestal_in000_mv", "pedestal_in022_mv", "pedestal_in045_mv", "pedestal_in068_mv",
         "pedestal_in090_mv",
+        "aperture_in000_ps", "aperture_in022_ps", "aperture_in045_ps", "aperture_in068_ps",
+        "aperture_in090_ps",
         "offset_mv", "noise_mv", "seed"
     };
     real key_values [0:KEYS-1];
@@ -46,6 +49,7 @@ module channel_model (
     real    vref_v, lsb_v, cap_fixed_ff, offset_mv, noise_mv;
     real    tau_ns [0:4];        // at vin 0, 0.225, 0.45, 0.675 and 0.9 V
     real    pedestal_mv [0:4];
+    real    aperture_ps [0:4];   // sampling instant of a ramp after F0, tracking lag included
     integer seed, binary_seed;
     bit     loaded = 1'b0;
 
@@ -202,6 +206,9 @@ module channel_model (
         pedestal_mv = '{value_of("pedestal_in000_mv"), value_of("pedestal_in022_mv"),
                         value_of("pedestal_in045_mv"), value_of("pedestal_in068_mv"),
                         value_of("pedestal_in090_mv")};
+        aperture_ps = '{value_of("aperture_in000_ps"), value_of("aperture_in022_ps"),
+                        value_of("aperture_in045_ps"), value_of("aperture_in068_ps"),
+                        value_of("aperture_in090_ps")};
 
         cap_ff[SPLIT][10] = value_of("cap_cm4_ff");
         cap_ff[SPLIT][9]  = value_of("cap_cm3_ff");
@@ -272,6 +279,11 @@ module channel_model (
                        pedestal_mv[4]) / 1000.0;
     endfunction
 
+    function automatic real aperture_at(input real level);
+        return between(level, aperture_ps[0], aperture_ps[1], aperture_ps[2], aperture_ps[3],
+                       aperture_ps[4]) / 1000.0;
+    endfunction
+
     // CHARGE SHARING
     // Top-plate charge is conserved while the switch is open:
     //   top = (charge + vref_v * sum of C at vref) / C_total
@@ -294,11 +306,14 @@ module channel_model (
     endtask
 
     // TRACKING
-    // The top plates relax toward vin with tau(vin). vin is held between its
-    // own events, so each interval between them takes the exact exponential
-    // step, and a moving input must be stepped by its source every 10 ps or
-    // less while the switch conducts (channel_model_tb does). A fixed tick
-    // here would add nothing for a held input and costs most of the run time.
+    // The top plates relax toward vin with tau(vin) while the switch conducts.
+    // vin is held between its own events, so each interval between them takes
+    // the exact exponential step, and a moving input must be stepped by its
+    // source every 10 ps or less until the switch has turned off
+    // (channel_model_tb does). A fixed tick here would add nothing for a held
+    // input and costs most of the run time.
+    logic    conducting = 1'b0;     // top plates follow vin
+    real     held_v = 0.0;          // top plate at the last turn-off, pedestal included
     realtime track_time = 0.0;
     real     track_vin = 0.0;
 
@@ -313,40 +328,71 @@ module channel_model (
     endtask
 
     always @(vin)
-        if (loaded && tracking === 1'b1)
+        if (loaded && conducting)
             advance();
 
     // SWITCH EVENTS
     // Closing: the plates fall to ground first (held), which ends one
     // conversion's reference charge, then the top plate tracks vin.
-    // Opening: the top plate keeps its tracked value plus the pedestal, with
-    // every plate still at ground.
+    // Opening: the aperture is the instant after F0 at which a ramp input
+    // equals the held value. A tracked ramp lags its input by tau, so the gate
+    // turns off tau after that instant, and the top plate keeps its tracked
+    // value plus the pedestal. Aperture, tau and pedestal are taken at the
+    // input level at F0. The plates move only once the top plate is held.
+    int      openings = 0;          // a closing cancels a turn-off still pending
+    real     open_level;
+    realtime turn_off_ns;
+    event    opened;
+
     always @(tracking) begin
         wait (loaded);
         if (tracking === 1'b1) begin
-            for (int a = 0; a < 2; a++)
-                set_plates(a, '0);
-            charge_split_fc  = drawn_fc[SPLIT];
-            charge_binary_fc = drawn_fc[BINARY];
-            drawn_fc       = '{0.0, 0.0};
-            binary_strobes = 0;
-            track_time     = $realtime;
-            track_vin      = vin;
-        end else if (tracking === 1'b0) begin
+            openings++;
+            if (!conducting) begin
+                for (int a = 0; a < 2; a++)
+                    set_plates(a, '0);
+                charge_split_fc  = drawn_fc[SPLIT];
+                charge_binary_fc = drawn_fc[BINARY];
+                drawn_fc       = '{0.0, 0.0};
+                binary_strobes = 0;
+                track_time     = $realtime;
+                track_vin      = vin;
+                conducting     = 1'b1;
+            end
+        end else if (tracking === 1'b0 && conducting) begin
             advance();
             vin_sampled_v = vin;
-            for (int a = 0; a < 2; a++) begin
-                top[a]       = top[a] + pedestal_at(vin);
-                charge_fc[a] = top[a] * cap_total_ff;
-            end
-            set_plates(SPLIT, {cm, cmt, cn});
-            binary_open();
+            open_level    = vin;
+            turn_off_ns   = aperture_at(vin) + tau_at(vin);
+            if (turn_off_ns < 0.0 || turn_off_ns > TURN_OFF_LIMIT)
+                $fatal(1, "channel_model: at vin %.4f V the switch turns off %.4f ns after F0, outside 0 to %.1f ns",
+                       vin, turn_off_ns, TURN_OFF_LIMIT);
+            openings++;
+            -> opened;
         end
         top_v = top[SPLIT];
     end
 
+    always @(opened) begin : turn_off
+        int opening;
+        opening = openings;
+        #(turn_off_ns);
+        if (opening == openings && tracking === 1'b0) begin
+            advance();
+            conducting = 1'b0;
+            for (int a = 0; a < 2; a++) begin
+                top[a]       = top[a] + pedestal_at(open_level);
+                charge_fc[a] = top[a] * cap_total_ff;
+            end
+            held_v = top[SPLIT];
+            set_plates(SPLIT, {cm, cmt, cn});
+            binary_open();
+            top_v = top[SPLIT];
+        end
+    end
+
     always @(cm or cmt or cn)
-        if (loaded && tracking === 1'b0) begin
+        if (loaded && tracking === 1'b0 && !conducting) begin
             set_plates(SPLIT, {cm, cmt, cn});
             top_v = top[SPLIT];
         end
@@ -382,7 +428,7 @@ module channel_model (
     endtask
 
     always @(negedge clk)
-        if (loaded && tracking === 1'b0 && binary_strobes >= 1 && binary_strobes <= 5
+        if (loaded && !conducting && binary_strobes >= 1 && binary_strobes <= 5
             && binary_bit == 6 - binary_strobes) begin
             logic [10:0] up;
             up = plates_up[BINARY];

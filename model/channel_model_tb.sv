@@ -29,6 +29,7 @@ module channel_model_tb;
     // MODE
     string steps_path, record_path;
     real   sine_amplitude_v, sine_offset_v, sine_hz;
+    real   sine_delay_ns = 0.0;
     int    conversions;
     bit    sine_mode;
     real   levels [$];
@@ -37,7 +38,8 @@ module channel_model_tb;
     int    frames = 0;
 
     function automatic real sine_at(input realtime t);
-        return sine_offset_v + sine_amplitude_v * $sin(2.0 * 3.141592653589793 * sine_hz * t * 1e-9);
+        return sine_offset_v
+               + sine_amplitude_v * $sin(2.0 * 3.141592653589793 * sine_hz * (t - sine_delay_ns) * 1e-9);
     endfunction
 
     task automatic read_levels(input string path);
@@ -73,6 +75,8 @@ module channel_model_tb;
                       + $value$plusargs("sine_offset_v=%f", sine_offset_v)
                       + $value$plusargs("sine_hz=%f", sine_hz)
                       + $value$plusargs("conversions=%d", conversions);
+        if ($value$plusargs("sine_delay_ns=%f", sine_delay_ns) && have_steps)
+            $fatal(1, "channel_model_tb: +sine_delay_ns needs a sine");
 
         if (!$value$plusargs("record=%s", record_path))
             $fatal(1, "channel_model_tb: no record file, give +record=FILE");
@@ -90,13 +94,13 @@ module channel_model_tb;
         if (record_fd == 0)
             $fatal(1, "channel_model_tb: cannot write %s", record_path);
 
-        // The model reads vin only while the switch conducts, so the sine is
-        // stepped only then.
+        // The model reads vin only while its switch conducts, which lasts past
+        // F0 by the aperture and tau, so the sine is stepped only then.
         if (sine_mode) begin
             forever begin
                 vin = sine_at($realtime);
-                if (tracking === 1'b0)
-                    @(posedge tracking);
+                if (model.conducting === 1'b0)
+                    @(posedge model.conducting);
                 else
                     #(SINE_STEP);
             end
@@ -104,7 +108,10 @@ module channel_model_tb;
             vin = levels[0];
             for (int i = 1; i < levels.size(); i++) begin
                 @(negedge tracking);
-                #(STEP_DELAY) vin = levels[i];
+                #(STEP_DELAY);
+                if (model.conducting !== 1'b0)
+                    $fatal(1, "channel_model_tb: the switch still conducts %.1f ns after F0", STEP_DELAY);
+                vin = levels[i];
             end
         end
     end
@@ -118,8 +125,9 @@ module channel_model_tb;
     always @(posedge dvalid) begin
         #0.1;
         if (frames > 0) begin
-            $fwrite(record_fd, "%0d %0d %.6f %.6f %.6f\n", recorded, dout,
-                    sine_mode ? sine_at(opened) : vin_sampled_v, charge_split_fc, charge_binary_fc);
+            $fwrite(record_fd, "%0d %0d %.6f %.6f %.6f %.6f %.3f\n", recorded, dout,
+                    sine_mode ? sine_at(opened) : vin_sampled_v, charge_split_fc, charge_binary_fc,
+                    model.held_v, opened);
             recorded++;
         end
         frames++;

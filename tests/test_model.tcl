@@ -46,8 +46,8 @@ proc params {name changes} {
     return $path
 }
 
-# Runs the model on the levels (in V) and returns {code vin_sampled split binary}
-# a conversion; the first level is the discarded frame
+# Runs the model on the levels (in V) and returns {code vin split binary held
+# opened} a conversion; the first level is the discarded frame
 proc convert {paramsPath levels} {
     set steps [file join $::scratch steps.txt]
     set record [file join $::scratch record.txt]
@@ -164,13 +164,119 @@ harness::equal "positive pedestal lowers the mid transition" {
 } [expr {32.0 - 7e-3 / $lsb}] 0.003
 
 # With tau 1 ns and every other frame at 0.9 V, each sample keeps exp(-5) of
-# the step over the 5 ns window: x + (0.9 - x) exp(-5) = 0.45 at the transition.
+# the step over the 5 ns from F6 to F0, where an aperture of -1 ns turns the
+# switch off: x + (0.9 - x) exp(-5) = 0.45 at the transition.
+set slow {tau_in000_ns 1 tau_in022_ns 1 tau_in045_ns 1 tau_in068_ns 1 tau_in090_ns 1}
+set early {aperture_in000_ps -1000 aperture_in022_ps -1000 aperture_in045_ps -1000
+    aperture_in068_ps -1000 aperture_in090_ps -1000}
 set residue [expr {exp(-5.0)}]
 set expected [expr {(0.45 - 0.9 * $residue) / (1.0 - $residue) / $lsb}]
 harness::equal "tracking residue lowers the mid transition" {
-    transition [params slow {tau_in000_ns 1 tau_in022_ns 1 tau_in045_ns 1 tau_in068_ns 1
-        tau_in090_ns 1}] 31.6 0.002 150 32 0.9
+    transition [params slow [concat $slow $early]] 31.6 0.002 150 32 0.9
 } $expected 0.004
+
+# With no aperture the switch turns off tau after F0, so the same step has
+# 6 ns to settle.
+set residue [expr {exp(-6.0)}]
+set expected [expr {(0.45 - 0.9 * $residue) / (1.0 - $residue) / $lsb}]
+harness::equal "turn-off tau after F0 leaves exp(-6) of the step" {
+    transition [params slow_late $slow] 31.8 0.002 100 32 0.9
+} $expected 0.004
+
+# SAMPLING INSTANT
+# A sine of 383 cycles in 128 conversions (85.5 MHz) gives the held top plate
+# of each conversion, its source at F0 and the time of F0.
+set rate [expr {1e9 / 35.0}]
+set amplitude [expr {0.45 * pow(10, -1 / 20.0)}]
+set pi [expr {acos(-1)}]
+
+proc sine {paramsPath cycles count} {
+    set record [file join $::scratch record.txt]
+    file delete $record
+    set hz [expr {$::rate * $cycles / $count}]
+    if {[catch {exec vvp -n $::binary +params=$paramsPath +record=$record \
+            +sine_amplitude_v=$::amplitude +sine_offset_v=0.45 +sine_hz=$hz +conversions=$count} output]} {
+        error [string trim $output]
+    }
+    set rows {}
+    foreach line [split [string trim [readFile $record]] \n] {
+        if {[lindex $line 0] ne "end"} {
+            lappend rows [list [lindex $line 2] [lindex $line 5] [lindex $line 6]]
+        }
+    }
+    return $rows
+}
+
+proc apertures {name values} {
+    set changes {}
+    foreach input {000 022 045 068 090} value $values {
+        lappend changes aperture_in${input}_ps $value
+    }
+    return [params $name $changes]
+}
+
+# Largest difference between the shift of each held value and that of the
+# source over the same time.
+proc shiftError {base moved seconds cycles count} {
+    set omega [expr {2 * $::pi * $::rate * $cycles / $count}]
+    set worst 0.0
+    foreach a $base b $moved {
+        lassign $a source held opened
+        set expected [expr {$::amplitude * (sin($omega * ($opened * 1e-9 + $seconds))
+                                            - sin($omega * $opened * 1e-9))}]
+        set worst [expr {max($worst, abs([lindex $b 1] - $held - $expected))}]
+    }
+    return $worst
+}
+
+set base [sine model/ideal.params 383 128]
+harness::equal "no aperture holds the source at F0" {
+    tcl::mathfunc::max {*}[lmap row $base {expr {abs([lindex $row 1] - [lindex $row 0])}}]
+} 0 3e-3
+set moved [sine [apertures late {100 100 100 100 100}] 383 128]
+harness::equal "aperture of 100 ps moves each sample by its slope times 100 ps" {
+    shiftError $base $moved 100e-12 383 128
+} 0 1e-4
+harness::equal "the same samples read 100 ps off fail the check" {
+    expr {[shiftError $base $moved 200e-12 383 128] > 5e-3}
+} 1
+
+# A tau of 0.5 ns lags a slow sine by 0.5 ns, which the later turn-off
+# cancels: 5 cycles in 128 conversions (1.1 MHz) move 2.8 mV a ns at most.
+set lagged [sine [params lagged {tau_in000_ns 0.5 tau_in022_ns 0.5 tau_in045_ns 0.5
+    tau_in068_ns 0.5 tau_in090_ns 0.5}] 5 128]
+harness::equal "tracking lag cancelled at the sampling instant" {
+    tcl::mathfunc::max {*}[lmap row $lagged {expr {abs([lindex $row 1] - [lindex $row 0])}}]
+} 0 1e-4
+
+# An instant k v after F0 adds a second harmonic k A omega / 2 below the
+# signal. Here k is 100 ps over 0.9 V, and the harmonic folds into bin 2.
+proc binPower {values bin} {
+    set count [llength $values]
+    set re 0.0
+    set im 0.0
+    set n 0
+    foreach value $values {
+        set re [expr {$re + $value * cos(2 * $::pi * $bin * $n / $count)}]
+        set im [expr {$im - $value * sin(2 * $::pi * $bin * $n / $count)}]
+        incr n
+    }
+    return [expr {$re * $re + $im * $im}]
+}
+
+set tilted [lmap row [sine [apertures tilted {0 25 50 75 100}] 383 128] {lindex $row 1}]
+set omega [expr {2 * $pi * $rate * 383 / 128}]
+set expected [expr {20 * log10(100e-12 / 0.9 * $amplitude * $omega / 2)}]
+harness::equal "aperture rising with the input gives its second harmonic" {
+    expr {10 * log10([binPower $tilted 2] / [binPower $tilted 1])}
+} $expected 0.1
+
+harness::fails "turn-off before F0 fails" {
+    sine [apertures before {-20 -20 -20 -20 -20}] 383 16
+} "*turns off*after F0, outside*"
+harness::fails "turn-off after the input step fails" {
+    sine [apertures after {2500 2500 2500 2500 2500}] 383 16
+} "*turns off*after F0, outside*"
 
 # REFERENCE CHARGE
 # Codes 0 and 63 draw 16 + 4 + 1 + 1/4 + 1/16 + 1/64 unit charges (C vref) in the

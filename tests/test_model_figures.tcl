@@ -97,6 +97,23 @@ harness::equal "third harmonic 40 dB down" {figures::sndr [sine 1024 511 1.0 0.0
 harness::equal "third harmonic 20 dB down, coherent at 13 cycles" {figures::sndr [sine 256 13 2.0 0.2] 13} 20.0 0.01
 harness::fails "pure sine has no SNDR" {figures::sndr [sine 256 13 1.0] 13} "*unbounded*"
 harness::fails "input at half the sample rate" {figures::sndr [sine 256 13 1.0 0.1] 128} "*half the sample rate*"
+
+# An input above half the sample rate folds back onto its alias.
+harness::equal "85.69 MHz folds onto bin 1" {figures::signalBin 3071 1024} 1
+harness::equal "42.83 MHz folds onto bin 511" {figures::signalBin 1535 1024} 511
+harness::equal "14.26 MHz stays in bin 511" {figures::signalBin 511 1024} 511
+harness::fails "a whole number of sample rates folds onto DC" {figures::signalBin 2048 1024} "*DC*"
+harness::fails "cycles must be a whole number" {figures::signalBin 3071.5 1024} "*not a positive*"
+set codes {}
+foreach x [sine 1024 3071 $amplitude] {
+    lappend codes [quantise [expr {32 + $x}]]
+}
+harness::equal "ideal 6-bit quantiser, -1 dBFS at three times the sample rate less one bin" {
+    figures::sndr $codes 3071
+} 36.9 0.5
+harness::equal "third harmonic 40 dB down, above half the sample rate" {
+    figures::sndr [sine 1024 3071 1.0 0.01] 3071
+} 40.0 0.01
 harness::fails "too few samples" {figures::sndr {1 2 3} 1} "*too few*"
 
 # ENERGY AND AGREEMENT
@@ -109,7 +126,7 @@ harness::fails "agreement over unequal lists" {figures::agreement {5 10} {5 10 2
 
 # PARAMETER FILES
 harness::equal "parameter file read" {dict get [figures::readParameters [file join $cases model_params_good.params]] offset_mv} -3.5
-harness::equal "parameter file keys" {dict size [figures::readParameters [file join $cases model_params_good.params]]} 27
+harness::equal "parameter file keys" {dict size [figures::readParameters [file join $cases model_params_good.params]]} 32
 harness::fails "parameter file missing a key" {figures::readParameters [file join $cases model_params_missing_key.params]} "*no cap_fixed_ff*"
 harness::fails "parameter file garbled" {figures::readParameters [file join $cases model_params_garbled.params]} "*tau_in045_ns is not a number*"
 harness::fails "parameter file repeats a key" {figures::readParameters [file join $cases model_params_repeated.params]} "*twice*"
@@ -118,6 +135,7 @@ harness::fails "parameter file missing" {figures::readParameters [file join $cas
 # RECORD FILES
 harness::equal "record file read" {figures::codes [figures::readRecord [file join $cases model_record_good.txt]]} {2 61 7}
 harness::fails "record file garbled" {figures::readRecord [file join $cases model_record_garbled.txt]} "*not a number*"
+harness::fails "record file in the five-field form" {figures::readRecord [file join $cases model_record_five_fields.txt]} "*5 fields*"
 harness::fails "record file without its end line" {figures::readRecord [file join $cases model_record_unfinished.txt]} "*no end line*"
 harness::fails "record file missing" {figures::readRecord [file join $cases no_such.txt]} "*missing*"
 
