@@ -30,6 +30,7 @@ namespace eval model {
     variable sineConversions 1024
     variable sineCycles 511         ;# odd, so every sample has its own phase
     variable sineDbfs -1.0
+    variable wideCycles 3071        ;# 85.69 MHz, the interleaved ADC's Nyquist frequency
     variable energyConversions 256
     variable energyCycles 13
 }
@@ -261,6 +262,9 @@ proc model::switchParameters {log} {
     foreach input $inputs {
         dict set result pedestal_in${input}_mv [value $log pedestal_mv_in$input]
     }
+    foreach input $inputs {
+        dict set result aperture_in${input}_ps [value $log aperture_ps_in$input]
+    }
     return $result
 }
 
@@ -406,13 +410,8 @@ proc model::channelCodes {log} {
 
 # PARAMETER FILE
 proc model::writeParameters {name parameters} {
-    set keys {vref_v lsb_v cap_cm4_ff cap_cm3_ff cap_cm2_ff cap_cm1_ff cap_cm0_ff cap_cmt_ff
-        cap_cn4_ff cap_cn3_ff cap_cn2_ff cap_cn1_ff cap_cn0_ff cap_fixed_ff
-        tau_in000_ns tau_in022_ns tau_in045_ns tau_in068_ns tau_in090_ns
-        pedestal_in000_mv pedestal_in022_mv pedestal_in045_mv pedestal_in068_mv pedestal_in090_mv
-        offset_mv noise_mv seed}
     set text ""
-    foreach key $keys {
+    foreach key $figures::parameterKeys {
         if {![dict exists $parameters $key]} {
             error "parameter $key was not measured"
         }
@@ -466,6 +465,7 @@ proc model::main {} {
     variable sineConversions
     variable sineCycles
     variable sineDbfs
+    variable wideCycles
     variable energyConversions
     variable energyCycles
     if {![file exists [file join $root build sar_ctrl]]} {
@@ -516,13 +516,18 @@ proc model::main {} {
     set ramp [runModel $binary ramp $params [list +steps=[stepsFile ramp.txt $levels]]]
     lassign [figures::linearity [figures::codes $ramp] 64] dnl inl dnlCode inlCode
 
-    # coherent sine near fs/2 and the full-scale sine for the energy
+    # coherent sines near fs/2 and at 85.69 MHz, and the full-scale sine for
+    # the energy
     set fs [expr {1.0 / (7 * 5e-9)}]
     set amplitude [expr {$vref / 2 * pow(10, $sineDbfs / 20.0)}]
     set sineHz [expr {$fs * $sineCycles / $sineConversions}]
     set sine [runModel $binary sine $params [list +sine_amplitude_v=$amplitude \
         +sine_offset_v=[expr {$vref / 2}] +sine_hz=[format %.6f $sineHz] +conversions=$sineConversions]]
     set sndr [figures::sndr [figures::codes $sine] $sineCycles]
+    set wideHz [expr {$fs * $wideCycles / $sineConversions}]
+    set wide [runModel $binary sine_wideband $params [list +sine_amplitude_v=$amplitude \
+        +sine_offset_v=[expr {$vref / 2}] +sine_hz=[format %.6f $wideHz] +conversions=$sineConversions]]
+    set sndrWide [figures::sndr [figures::codes $wide] $wideCycles]
     set energyHz [expr {$fs * $energyCycles / $energyConversions}]
     set full [runModel $binary energy $params [list +sine_amplitude_v=[expr {$vref / 2}] \
         +sine_offset_v=[expr {$vref / 2}] +sine_hz=[format %.6f $energyHz] +conversions=$energyConversions]]
@@ -565,6 +570,8 @@ proc model::main {} {
     puts [format "inl_worst_code = %d" $inlCode]
     puts [format "sndr_db = %.3f" $sndr]
     puts [format "sine_hz = %.1f" $sineHz]
+    puts [format "sndr_wideband_db = %.3f" $sndrWide]
+    puts [format "sine_wideband_hz = %.1f" $wideHz]
     puts [format "energy_ratio = %.4f" $ratio]
     puts [format "charge_split_fc = %.2f" $splitCharge]
     puts [format "charge_binary_fc = %.2f" $binaryCharge]
