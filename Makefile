@@ -2,7 +2,7 @@ IVERILOG := iverilog -g2012
 VVP      := vvp
 BUILD    := build
 
-.PHONY: all ctrl synth ctrl-timing layout layout-plot test-ctrl check signoff test convert crossed plots clean
+.PHONY: all ctrl synth ctrl-timing layout layout-plot test-ctrl check signoff test convert crossed plots sweep clean
 
 all: ctrl synth
 
@@ -92,9 +92,24 @@ $(BUILD)/crossed/%.log: $(BUILD)/sar_ctrl $(BUILD)/dac_core.gds benches/crossed.
 	signoff sim benches/crossed.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(BUILD)/crossed/$* > $@.part
 	mv $@.part $@
 
+# GNUPLOT, installed as a CI script would when it is missing
+GNUPLOT_INSTALL := command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+
 # DATASHEET CURVES, from a finished sign-off run
 plots:
+	$(GNUPLOT_INSTALL)
 	tclsh doc/plots/plots.tcl
+
+# SNDR AGAINST INPUT FREQUENCY, outside CI
+# The model at seven input frequencies and three corners, with the parameters
+# that the model bench left in a finished sign-off run (RUN).
+RUN        ?= $(BUILD)/signoff/invar_split
+SWEEP_PLOT ?= doc/plots/sndr_frequency.png
+
+sweep: | $(BUILD)
+	$(GNUPLOT_INSTALL)
+	rm -rf $(BUILD)/sweep
+	tclsh benches/model_sweep.tcl $(RUN) $(BUILD)/sweep $(SWEEP_PLOT)
 
 $(BUILD):
 	mkdir -p $@
