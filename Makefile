@@ -2,7 +2,7 @@ IVERILOG := iverilog -g2012
 VVP      := vvp
 BUILD    := build
 
-.PHONY: all ctrl synth ctrl-timing layout layout-plot test-ctrl check signoff test convert crossed plots sweep clean
+.PHONY: all ctrl synth ctrl-timing layout layout-plot test-ctrl check signoff test convert crossed plots sweep sine-hf clean
 
 all: ctrl synth
 
@@ -110,6 +110,22 @@ sweep: | $(BUILD)
 	$(GNUPLOT_INSTALL)
 	rm -rf $(BUILD)/sweep
 	tclsh benches/model_sweep.tcl $(RUN) $(BUILD)/sweep $(SWEEP_PLOT)
+
+# TRANSISTOR SINE BESIDE THE MODEL, outside CI
+# 64 conversions of a -1 dBFS sine at 70.98 MHz at ss_cold on transistors (tens
+# of minutes), and the model on the same samples with the parameters that the
+# model bench left in a finished sign-off run. SINE_HF_CONVERSIONS=4 gives a
+# short run that shows the chain working, whose verdict means little.
+SINE_HF_PARAMS      ?= $(RUN)/spec/model/ss_cold/channel.params
+SINE_HF_CONVERSIONS ?= 64
+SINE_HF_LOG         := $(BUILD)/sine_hf/spec/sine_hf/ss_cold/command.log
+
+sine-hf: ctrl layout
+	rm -rf $(BUILD)/sine_hf
+	SINE_HF_PARAMS=$(abspath $(SINE_HF_PARAMS)) SINE_HF_CONVERSIONS=$(SINE_HF_CONVERSIONS) \
+	signoff sim benches/sine_hf.toml sine_hf --corner ss_cold --out $(BUILD)/sine_hf > $(BUILD)/sine_hf.log 2>&1; \
+	status=$$?; cat $(BUILD)/sine_hf.log $(SINE_HF_LOG); \
+	test $$status -eq 0 && grep -q '^PASS' $(SINE_HF_LOG)
 
 $(BUILD):
 	mkdir -p $@
