@@ -100,7 +100,7 @@ The tests, which .ci/run calls: the controller, model and measurement tests, the
 make test
 ```
 
-The drawn core is built from its Magic script into build/ with `make layout`, and `make layout-plot` redraws its picture in doc/plots. `make ctrl-timing` runs the controller through the stock OpenROAD flow and rewrites the co-simulation's delays in sim/sar_ctrl_timing.spice, a generated file. `make plots` redraws the datasheet's curves from a finished sign-off run, and needs gnuplot. Each block's own bench at the five crossed corners runs outside CI with `make -j4 crossed` (about half an hour of one core a crossing).
+The drawn core is built from its Magic script into build/ with `make layout`, and `make layout-plot` redraws its picture in doc/plots. `make ctrl-timing` runs the controller through the stock OpenROAD flow and rewrites the co-simulation's delays in sim/sar_ctrl_timing.spice, a generated file. `make plots` redraws the datasheet's curves from a finished sign-off run, and installs gnuplot when it is missing. `make sweep` runs the model at seven input frequencies from 1.03 to 85.69 MHz at tt, ss_cold and ff_hot with the parameters that the model bench left in that run, prints the SNDR and the frequency at which it has fallen 3 dB from its 1.03 MHz value, and draws doc/plots/sndr_frequency.png. `make sine-hf` converts 64 samples of a -1 dBFS sine at 70.98 MHz at ss_cold on transistors, runs the model on the same samples with the run's ss_cold parameters, and passes when the two error powers lie within 0.5 dB. It takes tens of minutes and stays outside CI. Each block's own bench at the five crossed corners runs outside CI with `make -j4 crossed` (about half an hour of one core a crossing).
 
 The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While a row stays open it ends SIGNOFF OPEN.
 

@@ -111,6 +111,8 @@ The channel, trim and switch rows are from runs of the final benches and timing 
 
 The model bench measures the model's parameters on the blocks at each corner and runs the model and its own transistor conversion side by side. The weights come from steps of each bottom-plate net in turn around the converging top plate (near 0.9 V) on the extracted core, with the comparator on the top plate. A probe unit stepped last and the charge of a lone unit give the total in fF, so no count of 63 switched units is assumed. The comparator offset is taken with the top plate driven directly, so the switch pedestal, which the model adds at the opening, is not counted twice.
 
+The switch bench gives the sampling instant (aperture) at five inputs as the time after F0 at which a ramp input equals the held value. That instant already holds the tracking lag, so the model turns its switch off at F0 plus the aperture plus tau, both taken at the input level of F0. A ramp is then held at its value at F0 plus the aperture, while tau still sets the residue of a step and the loss of a fast input. The model adds the pedestal on its own, so an aperture read from a held value that still carries the pedestal would count it twice. With the aperture set to a fixed turn-off less tau, the model gives the SNDR against frequency that it gave before it had the term.
+
 - **SNDR read 32.7 dB at ss_cold.** With tau and pedestal taken at 0, 0.45 and 0.9 V, the model interpolated tau linearly over the upper half of the range, which gave 0.70 ns at 0.675 V where the extracted core gives 0.38 ns. At ss_cold tau rises steeply only near 0.9 V (1.11 ns). With the 14.26 MHz input the overstated tracking lag became distortion. Model reruns with tau held at its mid-range value gave 36.8 dB, so the true figure lay between the two. The switch bench now has copies at 0.225 and 0.675 V as well, the rows take the worst of the five inputs, and the model interpolates between five points.
 
 ## Logic bench
