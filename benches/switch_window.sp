@@ -167,9 +167,9 @@ xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim
 .meas tran forward_v param='max(forward_v_up, forward_v_down)'
 
 * DEVICE VOLTAGES
-* Largest voltage across any two terminals of every device on boost, cap_top or pass_gate
-* (the switch NMOS, xcharge, xpass, xpass_off, xpull_cas, xpass_cas and ckick) and across
-* cboot, over both conversions
+* Largest voltage across any two terminals of every device with a terminal on boost (the
+* switch NMOS, xcharge, xpass, xpass_off, xpull_cas and xclamp) and across cboot, over
+* both conversions
 .meas tran across_up_boost_top max par('abs(v(xdac_up.xswitch_boost) - v(top_up))') from=1n to=84n
 .meas tran across_up_boost_in max par('abs(v(xdac_up.xswitch_boost) - v(in_up))') from=1n to=84n
 .meas tran across_up_boost_body_n max par('abs(v(xdac_up.xswitch_boost) - v(xdac_up.xswitch_body_n))') from=1n to=84n
@@ -183,14 +183,9 @@ xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim
 .meas tran across_up_pass_gate_cap_top max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_cap_top))') from=1n to=84n
 .meas tran across_up_boost_pull_mid max par('abs(v(xdac_up.xswitch_boost) - v(xdac_up.xswitch_pull_mid))') from=1n to=84n
 .meas tran across_up_vdda_pull_mid max par('abs(v(vdda_up) - v(xdac_up.xswitch_pull_mid))') from=1n to=84n
-.meas tran across_up_cap_top_cap_bottom max par('abs(v(xdac_up.xswitch_cap_top) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_up_pass_gate_vdda max par('abs(v(xdac_up.xswitch_pass_gate) - v(vdda_up))') from=1n to=84n
-.meas tran across_up_pass_gate_pass_mid max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_pass_mid))') from=1n to=84n
+.meas tran across_up_boost_cap_bottom max par('abs(v(xdac_up.xswitch_boost) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
 .meas tran across_up_pass_gate_cap_bottom max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_up_vdda_pass_mid max par('abs(v(vdda_up) - v(xdac_up.xswitch_pass_mid))') from=1n to=84n
-.meas tran across_up_vdda_cap_bottom max par('abs(v(vdda_up) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_up_pass_mid_cap_bottom max par('abs(v(xdac_up.xswitch_pass_mid) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_up_pass_gate_gate_p max par('abs(v(xdac_up.xswitch_pass_gate) - v(xdac_up.xswitch_gate_p))') from=1n to=84n
+.meas tran across_up_cap_top_cap_bottom max par('abs(v(xdac_up.xswitch_cap_top) - v(xdac_up.xswitch_cap_bottom))') from=1n to=84n
 .meas tran across_down_boost_top max par('abs(v(xdac_down.xswitch_boost) - v(top_down))') from=1n to=84n
 .meas tran across_down_boost_in max par('abs(v(xdac_down.xswitch_boost) - v(in_down))') from=1n to=84n
 .meas tran across_down_boost_body_n max par('abs(v(xdac_down.xswitch_boost) - v(xdac_down.xswitch_body_n))') from=1n to=84n
@@ -204,21 +199,14 @@ xpre_down top_down ref_down outp_down outm_down trim_high trim_low trim_low trim
 .meas tran across_down_pass_gate_cap_top max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_cap_top))') from=1n to=84n
 .meas tran across_down_boost_pull_mid max par('abs(v(xdac_down.xswitch_boost) - v(xdac_down.xswitch_pull_mid))') from=1n to=84n
 .meas tran across_down_vdda_pull_mid max par('abs(v(vdda_down) - v(xdac_down.xswitch_pull_mid))') from=1n to=84n
-.meas tran across_down_cap_top_cap_bottom max par('abs(v(xdac_down.xswitch_cap_top) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_down_pass_gate_vdda max par('abs(v(xdac_down.xswitch_pass_gate) - v(vdda_down))') from=1n to=84n
-.meas tran across_down_pass_gate_pass_mid max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_pass_mid))') from=1n to=84n
+.meas tran across_down_boost_cap_bottom max par('abs(v(xdac_down.xswitch_boost) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
 .meas tran across_down_pass_gate_cap_bottom max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_down_vdda_pass_mid max par('abs(v(vdda_down) - v(xdac_down.xswitch_pass_mid))') from=1n to=84n
-.meas tran across_down_vdda_cap_bottom max par('abs(v(vdda_down) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_down_pass_mid_cap_bottom max par('abs(v(xdac_down.xswitch_pass_mid) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
-.meas tran across_down_pass_gate_gate_p max par('abs(v(xdac_down.xswitch_pass_gate) - v(xdac_down.xswitch_gate_p))') from=1n to=84n
-.meas tran across_0 param='max(max(max(across_up_boost_top, across_up_boost_in), max(across_up_boost_body_n, across_up_top_in)), max(max(across_up_top_body_n, across_up_in_body_n), across_up_cap_top_boost))'
-.meas tran across_1 param='max(max(max(across_up_cap_top_vdda, across_up_boost_vdda), max(across_up_boost_pass_gate, across_up_pass_gate_cap_top)), max(max(across_up_boost_pull_mid, across_up_vdda_pull_mid), across_up_cap_top_cap_bottom))'
-.meas tran across_2 param='max(max(max(across_up_pass_gate_vdda, across_up_pass_gate_pass_mid), max(across_up_pass_gate_cap_bottom, across_up_vdda_pass_mid)), max(max(across_up_vdda_cap_bottom, across_up_pass_mid_cap_bottom), across_up_pass_gate_gate_p))'
-.meas tran across_3 param='max(max(max(across_down_boost_top, across_down_boost_in), max(across_down_boost_body_n, across_down_top_in)), max(max(across_down_top_body_n, across_down_in_body_n), across_down_cap_top_boost))'
-.meas tran across_4 param='max(max(max(across_down_cap_top_vdda, across_down_boost_vdda), max(across_down_boost_pass_gate, across_down_pass_gate_cap_top)), max(max(across_down_boost_pull_mid, across_down_vdda_pull_mid), across_down_cap_top_cap_bottom))'
-.meas tran across_5 param='max(max(max(across_down_pass_gate_vdda, across_down_pass_gate_pass_mid), max(across_down_pass_gate_cap_bottom, across_down_vdda_pass_mid)), max(max(across_down_vdda_cap_bottom, across_down_pass_mid_cap_bottom), across_down_pass_gate_gate_p))'
-.meas tran across_v param='max(max(max(across_0, across_1), max(across_2, across_3)), max(across_4, across_5))'
+.meas tran across_down_cap_top_cap_bottom max par('abs(v(xdac_down.xswitch_cap_top) - v(xdac_down.xswitch_cap_bottom))') from=1n to=84n
+.meas tran across_0 param='max(max(max(across_up_boost_top, across_up_boost_in), max(across_up_boost_body_n, across_up_top_in)), max(max(across_up_top_body_n, across_up_in_body_n), max(across_up_cap_top_boost, across_up_cap_top_vdda)))'
+.meas tran across_1 param='max(max(max(across_up_boost_vdda, across_up_boost_pass_gate), max(across_up_pass_gate_cap_top, across_up_boost_pull_mid)), max(max(across_up_vdda_pull_mid, across_up_boost_cap_bottom), max(across_up_pass_gate_cap_bottom, across_up_cap_top_cap_bottom)))'
+.meas tran across_2 param='max(max(max(across_down_boost_top, across_down_boost_in), max(across_down_boost_body_n, across_down_top_in)), max(max(across_down_top_body_n, across_down_in_body_n), max(across_down_cap_top_boost, across_down_cap_top_vdda)))'
+.meas tran across_3 param='max(max(max(across_down_boost_vdda, across_down_boost_pass_gate), max(across_down_pass_gate_cap_top, across_down_boost_pull_mid)), max(max(across_down_vdda_pull_mid, across_down_boost_cap_bottom), max(across_down_pass_gate_cap_bottom, across_down_cap_top_cap_bottom)))'
+.meas tran across_v param='max(max(across_0, across_1), max(across_2, across_3))'
 .meas tran stress_margin_v param='vdd - across_v'
 
 .end

@@ -83,28 +83,45 @@ xgate_n_po gate_n_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 n
 xgate_n_ph gate_n held_late gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 xgate_p_n gate_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; PMOS gate, kick and pull
+xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; pull, lift and the late copy
 
 * BOOTSTRAP
 * cboot is charged to vdda while the switch is open. On closing, gate_n takes pass_gate to
 * cap_bottom, still on vss, and xpass shares cboot with boost, so the switch closes at
 * about the logic level. Once the bodies have joined vin, lift takes cap_bottom to vin and
-* boost rides to vin plus the stored charge. On opening, gate_p kicks pass_gate up through
+* boost rides to vin plus the stored charge. On opening, kick lifts pass_gate through
 * ckick, which shuts xpass before boost moves, pull drains boost alone through the
 * cascode, and ground takes cboot back to vss at the same time, so cap_top falls with
 * boost and no two terminals see more than vdda. The cascode has a p-well of its own,
 * which keeps its drain within vdda of its body.
 xcboot cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.55 pF, ten times the boost node
-xckick pass_gate gate_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 35 fF, three times pass_gate
+xckick pass_gate kick sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 27 fF, two and a half times pass_gate
 xcharge cap_top boost vdda cap_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass boost pass_gate cap_top cap_top sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; boost up within 0.1 ns
 xpass_off pass_gate boost cap_top cap_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpass_cas pass_gate vdda pass_mid cap_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpass_on pass_mid gate_n cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_cas pass_gate vdda pass_mid cap_bottom sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; boost up within 0.3 ns at ss_cold
+xpass_on pass_mid gate_n cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclamp cap_bottom pass_gate boost cap_bottom sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; holds boost within 0.1 V of cap_bottom against pull
 xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_cas boost vdda pull_mid pull_mid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low Vt and twice pull, so that pull_mid stays high while boost falls
-xpull pull_mid gate_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range
+xpull pull_mid pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range
+xpull_hold pull_mid gate_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; keeps boost on vss in hold
+
+* pull = NOR(gate_n, release) drains boost hard only until the switch is seen off, and
+* xpull_hold takes over, so that xclamp holds boost close to cap_bottom
+xpull_ng pull gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow falls, so that pull_mid never goes below vss
+xpull_nr pull release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpull_pr pull_p1 release vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpull_pg pull gate_n pull_p1 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; opening edge
+
+* kick = NOR(gate_n, arm_close) rises as gate_n falls on opening, and falls at R6 while
+* xpass_off still holds pass_gate on cap_top, so that the closing edge gives pass_gate no
+* downward kick and it never goes below vss.
+xkick_ng kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_na kick arm_close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall at R6
+xkick_pa kick_p1 arm_close vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xkick_pg kick gate_n kick_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; opening edge into ckick
 
 * lift = NOR(join_b, gate_p), so lift waits for the bodies on closing and drops on the
 * opening edge. ground = NOR(lift, join AND gate_n) holds cap_bottom on vss until the
