@@ -106,7 +106,7 @@ xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1
 xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_cas boost vdda pull_mid pull_mid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low Vt and twice pull, so that pull_mid stays high while boost falls
 xpull pull_mid pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range
-xpull_hold pull_mid gate_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; keeps boost on vss in hold
+xpull_hold pull_mid gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps boost on vss in hold
 
 * pull = NOR(gate_n, release) drains boost hard only until the switch is seen off, and
 * xpull_hold takes over, so that xclamp holds boost close to cap_bottom
@@ -119,7 +119,7 @@ xpull_pg pull gate_n pull_p1 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.8
 * xpass_off still holds pass_gate on cap_top, so that the closing edge gives pass_gate no
 * downward kick and it never goes below vss.
 xkick_ng kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_na kick arm_close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall at R6
+xkick_na kick arm_close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall at R6
 xkick_pa kick_p1 arm_close vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xkick_pg kick gate_n kick_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; opening edge into ckick
 
