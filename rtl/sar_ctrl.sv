@@ -19,9 +19,10 @@ module sar_ctrl (
     output logic       cmp_q
 );
 
-    logic [2:0] step;        // falling edge to come, 0 for F0 to 6 for F6
+    logic [2:0] step;        // falling edge to come, 0 for F0 to 6 for F6, 7 after reset
     logic       test_frame;  // mode taken at F0 for the whole frame
-    logic [3:0] history;     // last four decisions, shifted in from cmp_q
+    logic [4:0] history;     // last five decisions, shifted in from cmp_q
+    logic       converted;   // a frame has ended since reset
 
     // TRIAL PATTERN
     // T = 0 would need 64 units at the reference, one more than the array
@@ -47,13 +48,15 @@ module sar_ctrl (
     // each gate, and it is a register of its own so that the output port's load
     // stays off this half-cycle path.
     logic       finish;      // F6
+    logic       waiting;     // reset released, switch not yet closed
+    logic       released;    // arm_close set from step 7
+    logic       closing;     // F6, or the closing edge after reset
     logic [2:0] step_run;    // next step outside F0
     logic [4:0] take;        // cm[j] and cn[j] take the decision
     logic [4:0] cm_clear;    // cm[j] goes low when not taking it
     logic [4:0] cn_clear;
     logic [4:0] cm_next;
     logic [4:0] cn_next;
-    logic       last_next;   // dout[0]
     logic       armed;
     logic [4:0] cm_start;    // clear at F0
     logic [4:0] cn_start;
@@ -67,8 +70,21 @@ module sar_ctrl (
         .q     (armed)
     );
 
+    // RESET RELEASE
+    // Step 7 holds until a rising edge has set arm_close, so that the switch
+    // closes on a falling edge from arm_close as at F6, whichever clock level
+    // reset is released on.
+    sar_ctrl_flag release_copy (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (step == 3'd7),
+        .q     (released)
+    );
+
     assign finish   = (step == 3'd6);
-    assign step_run = (step == 3'd0 || finish) ? 3'd0 : step + 3'd1;
+    assign waiting  = (step == 3'd7);
+    assign closing  = finish || (waiting && released);
+    assign step_run = (step == 3'd0 || closing) ? 3'd0 : waiting ? 3'd7 : step + 3'd1;
     assign take     = test_frame ? 5'd0 :
                       {step == 3'd1, step == 3'd2, step == 3'd3, step == 3'd4, step == 3'd5};
 
@@ -104,26 +120,20 @@ module sar_ctrl (
         );
     end
 
-    // dout[0] needs two stages from cmp, because its register resets low and a
-    // negative-edge register with a set is slower still
-    sar_ctrl_take last_gate (
-        .cmp  (cmp),
-        .take (finish),
-        .set  (!finish && dout[0]),
-        .d    (last_next)
-    );
-
     // FALLING-EDGE REGISTERS
-    // F0 is taken only once armed is high, so a reset released while the clock
-    // is high still gives the first frame a full sampling period.
-    // In test mode the capacitors stay put and dout carries the six
-    // decisions of the frame, first strobe in bit 5.
+    // Reset holds the switch open, so the first frame after release starts
+    // with a closing edge that registers no result.
+    // The result is taken at the F0 after F6, when the last decision has been
+    // in cmp_q for a cycle, so dout stays out of the decision path. In test
+    // mode the capacitors stay put and dout carries the six decisions of the
+    // frame, first strobe in bit 5.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step       <= 3'd0;
+            step       <= 3'd7;
             test_frame <= 1'b0;
-            history    <= 4'd0;
-            samp       <= 1'b1;
+            history    <= 5'd0;
+            converted  <= 1'b0;
+            samp       <= 1'b0;
             sen        <= 1'b0;
             cm         <= 5'd0;
             cmt        <= 1'b0;
@@ -133,27 +143,29 @@ module sar_ctrl (
             cmp_q      <= 1'b0;
         end else begin
             cmp_q    <= cmp;
-            history  <= {history[2:0], cmp_q};
+            history  <= {history[3:0], cmp_q};
             cm       <= cm_next;
             cn       <= cn_next;
-            dout[0]  <= last_next;
-            dvalid   <= finish;
+            dvalid   <= (step == 3'd0) && converted;
 
             step     <= armed ? 3'd1 : step_run;
+
+            if (finish)
+                converted <= 1'b1;
 
             if (armed) begin
                 samp       <= 1'b0;
                 sen        <= 1'b1;
                 cmt        <= 1'b1;
                 test_frame <= test;
-            end else if (finish) begin
+            end else if (closing) begin
                 samp <= 1'b1;
                 sen  <= 1'b0;
                 cmt  <= 1'b0;
             end
 
-            if (finish)
-                dout[5:1] <= {history, cmp_q};
+            if (step == 3'd0 && converted)
+                dout <= {history, cmp_q};
         end
     end
 
@@ -169,7 +181,7 @@ module sar_ctrl (
             arm_close <= 1'b0;
         end else begin
             arm_open  <= (step == 3'd0);
-            arm_close <= (step == 3'd6);
+            arm_close <= (step == 3'd6) || (step == 3'd7);
         end
     end
 
@@ -190,17 +202,6 @@ module sar_ctrl_take_inverted (
     assign d = !((cmp && take) || clear);
 endmodule
 
-// d = take ? cmp : set, with set low whenever take is high
-(* keep_hierarchy *)
-module sar_ctrl_take (
-    input  logic cmp,
-    input  logic take,
-    input  logic set,
-    output logic d
-);
-    assign d = (cmp && take) || set;
-endmodule
-
 // The last mux ahead of a decision gate, so that armed selects late
 (* keep_hierarchy *)
 module sar_ctrl_pick (
@@ -212,7 +213,7 @@ module sar_ctrl_pick (
     assign y = select ? one : zero;
 endmodule
 
-// A rising-edge register kept apart from its equal (arm_open)
+// A rising-edge register kept apart from the port that it copies
 (* keep_hierarchy *)
 module sar_ctrl_flag (
     input  logic clk,

@@ -6,6 +6,7 @@ module sar_ctrl_tb;
     localparam real PERIOD = 5.0;
     localparam real DECISION_DELAY = 1.0;  // strobe delay plus latch, after R
     localparam real SETTLE = 0.1;          // read point after an edge
+    localparam real TIME_LIMIT = 1.0e5;    // ns
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -77,9 +78,12 @@ module sar_ctrl_tb;
 
     // REFERENCE SEQUENCE
     // The expected step and arm flags follow the frame independently of the design.
-    int         step = 0;
+    // Step 7 is the wait for the closing edge after reset.
+    int         step = 7;
     logic       armed = 1'b0;
     logic       closing = 1'b0;
+    logic       released = 1'b0;
+    bit         converted = 1'b0;  // a frame has ended since reset
     bit         started = 1'b0;    // reset has been applied once
     bit         frame_test = 1'b0;
     logic [5:0] frame_code = 6'd0;
@@ -89,6 +93,8 @@ module sar_ctrl_tb;
     logic       decision;          // cmp just before the falling edge
     int         index;             // falling edge being checked
     bit         taken;             // edge moved the frame on
+    bit         result;            // edge registers a result
+    logic [5:0] last_dout = 6'd0;
     logic [4:0] weight;
     logic [4:0] want_cm, want_cn;
 
@@ -104,22 +110,27 @@ module sar_ctrl_tb;
     endtask
 
     always @(negedge rst_n) begin
-        step    = 0;
-        armed   = 1'b0;
-        closing = 1'b0;
-        started = 1'b1;
-        strobes = 0;
+        step      = 7;
+        armed     = 1'b0;
+        closing   = 1'b0;
+        released  = 1'b0;
+        converted = 1'b0;
+        started   = 1'b1;
+        strobes   = 0;
+        last_dout = 6'd0;
         #(SETTLE);
         check_known("reset");
         check({samp, arm_open, arm_close, sen, cm, cmt, cn, dout, dvalid, cmp_q}
-              == {1'b1, 1'b0, 1'b0, 1'b0, 5'd0, 1'b0, 5'd0, 6'd0, 1'b0, 1'b0},
+              == {1'b0, 1'b0, 1'b0, 1'b0, 5'd0, 1'b0, 5'd0, 6'd0, 1'b0, 1'b0},
               "reset state");
+        check(switch_on === 1'b0, "switch closed in reset");
     end
 
     always @(posedge clk) begin
         if (rst_n && started) begin
-            armed   = (step == 0);
-            closing = (step == 6);
+            armed    = (step == 0);
+            closing  = (step == 6 || step == 7);
+            released = (step == 7);
             if (sen === 1'b1)
                 strobes++;
             if (step == 0)
@@ -135,24 +146,32 @@ module sar_ctrl_tb;
         if (rst_n && started) begin
             decision = cmp;
             index    = step;
-            taken    = (step != 0) || armed;
-            if (index == 0 && armed) begin
+            taken    = (step == 0) ? armed : (step == 7) ? released : 1'b1;
+            result   = (index == 0) && taken && converted;
+            if (index == 0 && taken) begin
                 frame_test = test;
                 frame_code = tcode;
             end
-            if (index >= 1)
+            if (index >= 1 && index <= 6)
                 decisions = {decisions[4:0], decision};
+            if (index == 6)
+                converted = 1'b1;
             if (taken)
-                step = (index == 6) ? 0 : index + 1;
+                step = (index >= 6) ? 0 : index + 1;
             #(SETTLE);
 
             check_known("F");
             check(cmp_q === decision, "cmp_q is not the decision before F");
-            check(dvalid === (index == 6), $sformatf("dvalid %b after F%0d", dvalid, index));
+            check(dvalid === result, $sformatf("dvalid %b after F%0d", dvalid, index));
+            if (result)
+                check(dout === decisions, $sformatf("dout %b, decisions %b", dout, decisions));
+            else
+                check(dout === last_dout, $sformatf("dout moved at F%0d", index));
 
             if (!taken) begin
-                check(samp === 1'b1 && sen === 1'b0 && cm == 5'd0 && cn == 5'd0 && cmt === 1'b0,
-                      "frame started before arm");
+                check(samp === 1'b0 && sen === 1'b0 && cm == 5'd0 && cn == 5'd0 && cmt === 1'b0,
+                      "switch closed before arm_close");
+                check(switch_on === 1'b0, "switch closed before arm_close");
             end else if (index == 0) begin
                 if (frame_test)
                     {want_cm, want_cn} = trial_pattern(frame_code);
@@ -179,12 +198,13 @@ module sar_ctrl_tb;
                       $sformatf("F%0d cm %b cn %b, expected %b %b", index, cm, cn, want_cm, want_cn));
             end else begin
                 check(samp === 1'b1 && sen === 1'b0 && cm === 5'd0 && cn === 5'd0 && cmt === 1'b0,
-                      "F6 controls");
-                check(dout === decisions, $sformatf("dout %b, decisions %b", dout, decisions));
-                check(switch_on === 1'b1, "switch still open after F6");
-                check(strobes == 6, $sformatf("%0d strobes in the frame", strobes));
+                      $sformatf("F%0d controls", index));
+                check(switch_on === 1'b1, $sformatf("switch still open after F%0d", index));
+                if (index == 6)
+                    check(strobes == 6, $sformatf("%0d strobes in the frame", strobes));
             end
             {last_cm, last_cn} = {cm, cn};
+            last_dout = dout;
         end
     end
 
@@ -225,10 +245,19 @@ module sar_ctrl_tb;
         end
     end
 
+    // A frame that never opens the switch would leave the stimulus waiting
+    // while dvalid keeps the watchdog quiet.
+    initial begin
+        #(TIME_LIMIT);
+        check(1'b0, "still running at the time limit");
+        $fatal(0, "sar_ctrl testbench ran past its time limit");
+    end
+
     // STIMULUS
     // Inputs for a frame are set while the switch is closed. Once it opens,
     // the input, mode and trial code move to decoy values, so a result that
-    // follows them after F0 shows up as a wrong code.
+    // follows them after F0 shows up as a wrong code. The result comes at the
+    // next frame's F0, which has sampled the decoy.
     task automatic convert(input real level, input bit mode, input logic [5:0] code,
                            output logic [5:0] result);
         vin   = level;
