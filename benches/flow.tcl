@@ -86,9 +86,10 @@ set_input_delay -max [format %.3f [expr {$period - $cmpAhead}]] -clock clk -cloc
 set_input_delay -min [format %.3f [expr {$period / 2}]] -clock clk -clock_fall \[get_ports cmp\]
 
 # The tester changes its pins on a falling edge, a whole cycle ahead of the F0
-# that takes them, and releases reset 1.5 ns after a rising edge.
+# that takes them, and releases reset 1 ns after a falling edge, so 1.5 ns
+# ahead of the rising edge that sets arm_close.
 set_input_delay 0 -clock clk -clock_fall \[get_ports {test tcode\[*\]}\]
-set_input_delay 1.5 -clock clk \[get_ports rst_n\]
+set_input_delay 1.0 -clock clk -clock_fall \[get_ports rst_n\]
 "
 puts $sdc "# Every output is launched on one edge and must settle before the next
 # edge of the other polarity, where the analog blocks act on it. cm, cn and cmt

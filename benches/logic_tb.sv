@@ -53,10 +53,12 @@ module logic_tb;
 
     // REFERENCE SEQUENCE
     // The expected step, arm flags and controls follow the frame independently
-    // of the design.
-    int         step = 0;
+    // of the design. Step 7 is the wait for the closing edge after reset.
+    int         step = 7;
     logic       armed = 1'b0;
     logic       closing = 1'b0;
+    logic       released = 1'b0;
+    bit         converted = 1'b0;  // a frame has ended since reset
     bit         started = 1'b0;    // reset has been applied once
     bit         frame_test = 1'b0;
     logic [5:0] frame_code = 6'd0;
@@ -66,27 +68,33 @@ module logic_tb;
     logic       decision;          // cmp just before the falling edge
     int         index;             // falling edge being checked
     bit         taken;             // edge moved the frame on
+    bit         result;            // edge registers a result
+    logic [5:0] last_dout = 6'd0;
     logic [4:0] weight;
     logic [4:0] want_cm, want_cn;
     logic [5:0] frame_decisions;   // cmp_q after F1 to F6
 
     always @(negedge rst_n) begin
-        step    = 0;
-        armed   = 1'b0;
-        closing = 1'b0;
-        started = 1'b1;
-        strobes = 0;
+        step      = 7;
+        armed     = 1'b0;
+        closing   = 1'b0;
+        released  = 1'b0;
+        converted = 1'b0;
+        started   = 1'b1;
+        strobes   = 0;
+        last_dout = 6'd0;
         #(SETTLE);
         check({samp, arm_open, arm_close, sen, cm, cmt, cn, dout, dvalid, cmp_q}
-              === {1'b1, 1'b0, 1'b0, 1'b0, 5'd0, 1'b0, 5'd0, 6'd0, 1'b0, 1'b0},
+              === {1'b0, 1'b0, 1'b0, 1'b0, 5'd0, 1'b0, 5'd0, 6'd0, 1'b0, 1'b0},
               "reset state");
-        check(tracking === 1'b1, "switch open during reset");
+        check(tracking === 1'b0, "switch closed during reset");
     end
 
     always @(posedge clk) begin
         if (rst_n && started) begin
-            armed   = (step == 0);
-            closing = (step == 6);
+            armed    = (step == 0);
+            closing  = (step == 6 || step == 7);
+            released = (step == 7);
             if (sen === 1'b1)
                 strobes++;
             if (step == 0)
@@ -103,25 +111,33 @@ module logic_tb;
         if (rst_n && started) begin
             decision = cmp;
             index    = step;
-            taken    = (step != 0) || armed;
-            if (index == 0 && armed) begin
+            taken    = (step == 0) ? armed : (step == 7) ? released : 1'b1;
+            result   = (index == 0) && taken && converted;
+            if (index == 0 && taken) begin
                 frame_test = test;
                 frame_code = tcode;
             end
-            if (index >= 1)
+            if (index >= 1 && index <= 6)
                 decisions = {decisions[4:0], decision};
+            if (index == 6)
+                converted = 1'b1;
             if (taken)
-                step = (index == 6) ? 0 : index + 1;
+                step = (index >= 6) ? 0 : index + 1;
             #(SETTLE);
             if (!reset_since(SETTLE)) begin
                 check(cmp_q === decision, "cmp_q is not the decision before F");
-                if (taken && index >= 1)
+                if (taken && index >= 1 && index <= 6)
                     frame_decisions = {frame_decisions[4:0], cmp_q};
-                check(dvalid === (index == 6), $sformatf("dvalid %b after F%0d", dvalid, index));
+                check(dvalid === result, $sformatf("dvalid %b after F%0d", dvalid, index));
+                if (result)
+                    check(dout === decisions, $sformatf("dout %b, decisions %b", dout, decisions));
+                else
+                    check(dout === last_dout, $sformatf("dout moved at F%0d", index));
 
                 if (!taken) begin
-                    check(samp === 1'b1 && sen === 1'b0 && cm === 5'd0 && cn === 5'd0 && cmt === 1'b0,
-                          "frame started before arm");
+                    check(samp === 1'b0 && sen === 1'b0 && cm === 5'd0 && cn === 5'd0 && cmt === 1'b0,
+                          "switch closed before arm_close");
+                    check(tracking === 1'b0, "switch closed before arm_close");
                 end else if (index == 0) begin
                     if (frame_test)
                         {want_cm, want_cn} = trial_pattern(frame_code);
@@ -149,13 +165,14 @@ module logic_tb;
                           $sformatf("F%0d cm %b cn %b, expected %b %b", index, cm, cn, want_cm, want_cn));
                 end else begin
                     check(samp === 1'b1 && sen === 1'b0 && cm === 5'd0 && cn === 5'd0 && cmt === 1'b0,
-                          "F6 controls");
-                    check(dout === decisions, $sformatf("dout %b, decisions %b", dout, decisions));
-                    check(tracking === 1'b1, "switch still open after F6");
-                    check(strobes == 6, $sformatf("%0d strobes in the frame", strobes));
+                          $sformatf("F%0d controls", index));
+                    check(tracking === 1'b1, $sformatf("switch still open after F%0d", index));
+                    if (index == 6)
+                        check(strobes == 6, $sformatf("%0d strobes in the frame", strobes));
                 end
                 {last_cm, last_cn} = {cm, cn};
             end
+            last_dout = dout;
         end
     end
 
@@ -248,12 +265,12 @@ module logic_tb;
 
     // Reset asserted on frame edge number edge (R0, F0, R1, F1 ... R6, F6) or
     // just after it, released on a high or low clock, then the next full frame
-    // checked
+    // checked. dvalid rises at F0, twelve edges after R0.
     task automatic reset_at(input int edge_number, input real delay, input bit release_high);
         vin  = 20.5 * LSB;
         test = 1'b0;
         @(posedge dvalid);
-        repeat (edge_number + 1) @(clk);
+        repeat ((edge_number + 12) % 14 + 1) @(clk);
         #(delay) rst_n = 1'b0;
         #(2 * PERIOD);
         if (release_high)

@@ -101,7 +101,10 @@ module channel_model_tb;
                     #(SINE_STEP);
             end
         end else begin
+            // Reset holds the switch open, and its first opening follows
+            // the closing edge after release.
             vin = levels[0];
+            wait (tracking === 1'b1);
             for (int i = 1; i < levels.size(); i++) begin
                 @(negedge tracking);
                 #(STEP_DELAY) vin = levels[i];
@@ -110,16 +113,25 @@ module channel_model_tb;
     end
 
     // RECORDS
+    // dout comes at the F0 after the frame, when the switch has opened on the
+    // next sample, so the frame's own sample is kept from its closing edge.
     realtime opened = 0.0;
+    realtime converted_opened = 0.0;
+    real     converted_v = 0.0;
 
     always @(negedge tracking)
         opened = $realtime;
+
+    always @(posedge tracking) begin
+        converted_opened = opened;
+        converted_v      = vin_sampled_v;
+    end
 
     always @(posedge dvalid) begin
         #0.1;
         if (frames > 0) begin
             $fwrite(record_fd, "%0d %0d %.6f %.6f %.6f\n", recorded, dout,
-                    sine_mode ? sine_at(opened) : vin_sampled_v, charge_split_fc, charge_binary_fc);
+                    sine_mode ? sine_at(converted_opened) : converted_v, charge_split_fc, charge_binary_fc);
             recorded++;
         end
         frames++;
