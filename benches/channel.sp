@@ -6,9 +6,10 @@
 .model sar_ctrl_vvp d_cosim simulation="ivlng" delay={sar_ctrl_delay} sim_args=["$ROOT/build/sar_ctrl"]
 .include $ROOT/benches/channel_fixture.spice
 
-* Reset is released between the first rising and falling edges, so the first
-* F0 is at 10 ns.
-.param reset_release = 4n
+* Reset is released before the first rising edge, so the switch closes at 5 ns
+* and the first F0 is at 10 ns.
+.param reset_release = 1n
+.param supply_ramp = 0
 
 * TESTER PINS
 * Normal mode, trimmed. 1001 is the code that the trim bench's search picks on
@@ -72,12 +73,13 @@ xreplica_low top_low vref_replica outp_low outm_low trim3_pin trim2_pin trim1_pi
 .csparam setup_fall = {sar_ctrl_setup_fall - sar_ctrl_clock_fall}
 
 * The print step also caps ngspice's time step. At 50 ps the figures agree with
-* a 10 ps run to 2 ps of margin, in half the time.
-.tran 50p 463n
+* a 10 ps run to 2 ps of margin, in half the time. The last frame's code is
+* read at the F0 after it, 2.5 ns before the end.
+.tran 50p 470n
 .save v(xchan.top) v(xchan.xcmp.outp) v(xchan.xcmp.outm) v(xchan.xcmp.xlatch.strobe)
 + v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dvalid)
 + i(vsupply) i(vreference) v(outp_high) v(outm_high) v(outp_low) v(outm_low)
-+ v(vin) v(clk) v(dec) v(xchan.xdac.held)
++ v(vin) v(vin_source) v(clk) v(dec) v(xchan.xdac.held)
 
 .control
 run
@@ -100,7 +102,9 @@ let clock = v(clk)
 let decision = v(dec)
 let setup_r = 0 * time + setup_rise
 let setup_f = 0 * time + setup_fall
+let input = v(vin)
+let source = v(vin_source)
 wrdata channel.dat top pre strobe d5 d4 d3 d2 d1 d0 dvalid i_vdda i_vref gain_p gain_m
-+ clock decision setup_r setup_f
++ clock decision setup_r setup_f input source
 .endc
 .end

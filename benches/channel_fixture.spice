@@ -1,7 +1,9 @@
 * SUPPLIES AND REFERENCE
 * vref comes through the pad and bond wire; vddd is only the controller's
 * output level, which its bridges set, so the supply feeds vdda alone.
-vsupply vdd_source 0 {vdd}
+* The including deck sets supply_ramp, the rise time of vdda from 0 V, or 0
+* for a supply that is on from the start.
+vsupply vdd_source 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1p)} {vdd})
 rsupply vdd_source vdda 0.5
 vreference vref_source 0 {vref}
 rreference vref_source vref_pad 10
@@ -13,8 +15,9 @@ vclock clk_source 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 rclock clk_source clk 50
 
 * RESET
-* The including deck sets reset_release. Released before a rising edge, the
-* reset lets that edge arm the switch (R0), and F0 follows 2.5 ns later.
+* The including deck sets reset_release. Reset holds the switch open. Released
+* before a rising edge, it lets that edge set arm_close, the switch closes on
+* the falling edge after it, and F0 follows one period later.
 vreset rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 50p} {vdd})
 rreset rst_source rst_n 1k
 

@@ -10,8 +10,9 @@ namespace eval channel {
 
     # FRAME TIMING, matching the clock and reset of the channel deck
     variable period 5e-9
-    variable firstF0 10e-9       ;# F0 of the discarded frame 0
-    variable readAfter 2.5e-9    ;# dout read this long after F6
+    variable firstF0 10e-9        ;# F0 of the discarded frame 0
+    variable readAfter 2.5e-9     ;# dout read this long after the next F0
+    variable recoveryAfter 4.5e-9 ;# input recovery read this long after F6
 
     variable band 3.5e-3         ;# settling band at the top plate, V
     variable gainStep 2e-3       ;# replica input difference, V
@@ -23,15 +24,19 @@ proc channel::frameStart {n} {
     return [expr {$firstF0 + 7 * $period * $n}]
 }
 
+# Frame n's code is registered at the F0 of the frame after it.
+proc channel::readTime {n} {
+    variable readAfter
+    return [expr {[frameStart [expr {$n + 1}]] + $readAfter}]
+}
+
 # CODES
 proc channel::codes {table vdd} {
     variable codes
-    variable period
-    variable readAfter
     set times [wave::column $table time]
     set result {}
     for {set n 1} {$n <= [llength $codes]} {incr n} {
-        set t [expr {[frameStart $n] + 6 * $period + $readAfter}]
+        set t [readTime $n]
         if {![wave::bit $times [wave::column $table dvalid] $t $vdd dvalid]} {
             error [format "dvalid is low when frame %d is read at %.2f ns" $n [expr {$t * 1e9}]]
         }
@@ -157,6 +162,28 @@ proc channel::latchMargin {table vdd} {
     return $worst
 }
 
+# INPUT RECOVERY
+# |vin - source| across the 50 ohm source, 4.5 ns after every F6 from the one
+# that starts the first judged sample (frame 0's) to the one that ends the
+# last judged conversion. Returns the worst and the frame whose F6 it follows.
+proc channel::inputRecovery {table} {
+    variable codes
+    variable period
+    variable recoveryAfter
+    set times [wave::column $table time]
+    set input [wave::column $table input]
+    set source [wave::column $table source]
+    set worst ""
+    for {set n 0} {$n <= [llength $codes]} {incr n} {
+        set t [expr {[frameStart $n] + 6 * $period + $recoveryAfter}]
+        set error [expr {abs([wave::at $times $input $t] - [wave::at $times $source $t])}]
+        if {$worst eq "" || $error > [lindex $worst 0]} {
+            set worst [list $error $n]
+        }
+    }
+    return $worst
+}
+
 proc channel::replicaGain {table} {
     variable gainStep
     set high [lindex [wave::column $table gain_p] 0]
@@ -174,6 +201,7 @@ proc channel::figures {table vdd vref} {
     lassign [power $table $vdd $vref] total analog reference
     lassign [strobeMargin $table $vdd $gain] margin frame bit kind
     lassign [latchMargin $table $vdd] latch latchFrame latchBit
+    lassign [inputRecovery $table] recovery recoveryFrame
     set result [dict create \
         code_error_lsb [codeError $measured] \
         power_mw $total \
@@ -186,6 +214,8 @@ proc channel::figures {table vdd vref} {
         latch_margin_ns [expr {$latch * 1e9}] \
         latch_worst_frame $latchFrame \
         latch_worst_bit $latchBit \
+        input_recovery_mv [expr {$recovery * 1e3}] \
+        input_recovery_frame $recoveryFrame \
         preamp_gain $gain]
     set n 0
     foreach code $measured {

@@ -370,7 +370,7 @@ proc model::channelDeck {code} {
     }
     lappend out ".save v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dvalid)"
     for {set n 1} {$n <= [llength $channel::codes]} {incr n} {
-        set t [expr {[channel::frameStart $n] + 6 * $channel::period + $channel::readAfter}]
+        set t [channel::readTime $n]
         foreach bit {valid 5 4 3 2 1 0} {
             set node [expr {$bit eq "valid" ? "dvalid" : "dout$bit"}]
             lappend out [format ".meas tran f%02d_%s find v(%s) at=%s" $n $bit $node [ns $t]]

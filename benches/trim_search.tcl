@@ -12,11 +12,12 @@ namespace eval trim {
     variable splits 0
 
     # FRAME TIMING OF THE TEST DECK
-    # Reset is released before the first rising edge, so that edge is R0 and
-    # the judged frame's F0 is at 5 ns. Its decisions are read 2 ns after the
-    # registering edges F1 and F2, and the run stops there.
+    # Reset is released before the first rising edge, which sets arm_close.
+    # The switch closes at 5 ns and the judged frame's F0 is at 10 ns. Its
+    # decisions are read 2 ns after the registering edges F1 and F2, and the
+    # run stops there.
     variable period 5e-9
-    variable firstF0 5e-9
+    variable firstF0 10e-9
     variable readAfter 2e-9
     variable strobes 2
 

@@ -11,9 +11,11 @@
 .model sar_ctrl_vvp d_cosim simulation="ivlng" delay={sar_ctrl_delay} sim_args=["@ROOT@/build/sar_ctrl"]
 .include @ROOT@/benches/channel_fixture.spice
 
-* Reset is released before the first rising edge, so the judged frame's F0 is
-* at 5 ns, one period after the operating point.
+* Reset is released before the first rising edge. The switch, held open in
+* reset, closes at 5 ns, so the judged frame follows a hold and its F0 is at
+* 10 ns.
 .param reset_release = 1n
+.param supply_ramp = 0
 
 * TESTER PINS
 vtest test_pin 0 {vdd}

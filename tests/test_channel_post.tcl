@@ -51,6 +51,24 @@ proc topAt {t} {
     return [expr {$end + ($start - $end) * exp(-$into / $::tau)}]
 }
 
+# The input pin dips behind the source from each F6 and recovers with
+# recoveryTau; kicks holds the dip of chosen frames' F6, negative for a pin
+# above its source, and every other frame dips by 0.2 V.
+set recoveryTau 1e-9
+set kicks [dict create]
+
+proc inputAt {t} {
+    set p $channel::period
+    set n [expr {int(floor(($t - $channel::firstF0 - 6 * $p) / (7 * $p)))}]
+    set source [expr {0.3 + 0.02 * ($n % 5)}]
+    set since [expr {$t - [channel::frameStart $n] - 6 * $p}]
+    if {$n < 0 || $since >= $p} {
+        return [list $source $source]
+    }
+    set kick [expr {[dict exists $::kicks $n] ? [dict get $::kicks $n] : 0.2}]
+    return [list [expr {$source - $kick * exp(-$since / $::recoveryTau)}] $source]
+}
+
 proc makeTable {strobeDelay {codes ""} {dvalidOk 1}} {
     if {$codes eq ""} {
         set codes $channel::codes
@@ -64,13 +82,17 @@ proc makeTable {strobeDelay {codes ""} {dvalidOk 1}} {
         dict lappend table pre [expr {$::gainTrue * ([topAt [expr {max(0, $t - $::lag)}]] - 0.9)}]
         set phase [expr {fmod($t - $strobeDelay, $p)}]
         dict lappend table strobe [expr {($phase >= 2.5e-9 && $phase < 5e-9) ? 1.8 : 0.0}]
-        set n [expr {int(floor(($t - $channel::firstF0 - 6 * $p) / (7 * $p)))}]
+        # frame n's code from the F0 of frame n + 1
+        set n [expr {int(floor(($t - $channel::firstF0) / (7 * $p))) - 1}]
         set code [expr {$n >= 1 && $n <= [llength $codes] ? [lindex $codes [expr {$n - 1}]] : 0}]
         for {set bit 0} {$bit < 6} {incr bit} {
             dict lappend table d$bit [expr {(($code >> $bit) & 1) ? 1.8 : 0.0}]
         }
-        set sinceF6 [expr {$t - $channel::firstF0 - 6 * $p - 7 * $p * $n}]
-        dict lappend table dvalid [expr {$dvalidOk && $sinceF6 > 0.3e-9 && $sinceF6 < 5.3e-9 ? 1.8 : 0.0}]
+        set sinceF0 [expr {$t - [channel::frameStart [expr {$n + 1}]]}]
+        dict lappend table dvalid [expr {$dvalidOk && $sinceF0 > 0.3e-9 && $sinceF0 < 5.3e-9 ? 1.8 : 0.0}]
+        lassign [inputAt $t] input source
+        dict lappend table input $input
+        dict lappend table source $source
         dict lappend table i_vdda [expr {0.3e-3 * (1 + sin(2 * 3.141592653589793 * $t / (7 * $p)))}]
         dict lappend table i_vref 0.05e-3
         dict lappend table gain_p [expr {0.9 + 4e-3}]
@@ -165,6 +187,42 @@ lset wrong 3 56
 lset wrong 0 0
 harness::equal "code two low" {channel::codeError [channel::codes [makeTable 0.3e-9 $wrong] 1.8]} 2
 harness::fails "dvalid low fails" {channel::codes [makeTable 0.3e-9 "" 0] 1.8} "*dvalid is low*"
+harness::equal "code read after the next frame's F0" {
+    expr {[channel::readTime 3] * 1e9}
+} 152.5 1e-6
+
+# INPUT RECOVERY
+# 0.2 V exp(-4.5) is 2.222 mV, 0.4 V exp(-4.5) is 4.444 mV and 0.3 V exp(-4.5)
+# is 3.333 mV.
+harness::equal "recovery of equal dips" {dict get $figures input_recovery_mv} 2.222 0.01
+dict set kicks 3 0.4
+dict set kicks 9 -0.3
+set recovery [channel::inputRecovery [makeTable 0.3e-9]]
+harness::equal "recovery takes the larger dip, early" {expr {[lindex $recovery 0] * 1e3}} 4.444 0.01
+harness::equal "recovery names its frame, early" {lindex $recovery 1} 3
+set kicks [dict create 3 0.3 9 -0.4]
+set recovery [channel::inputRecovery [makeTable 0.3e-9]]
+harness::equal "recovery takes the larger dip, late, pin above the source" {
+    expr {[lindex $recovery 0] * 1e3}
+} 4.444 0.01
+harness::equal "recovery names its frame, late" {lindex $recovery 1} 9
+set kicks [dict create 0 0.3 12 0.25]
+harness::equal "recovery reads frame 0's F6, which starts the first judged sample" {
+    lindex [channel::inputRecovery [makeTable 0.3e-9]] 1
+} 0
+set kicks [dict create 12 0.3]
+harness::equal "recovery reads the F6 that ends the last judged conversion" {
+    lindex [channel::inputRecovery [makeTable 0.3e-9]] 1
+} 12
+set recoveryTau 2e-9
+set kicks [dict create]
+harness::equal "slower recovery" {
+    expr {[lindex [channel::inputRecovery [makeTable 0.3e-9]] 0] * 1e3}
+} [expr {200 * exp(-2.25)}] 0.01
+set recoveryTau 1e-9
+harness::fails "table without the source fails" {
+    channel::inputRecovery [dict remove [makeTable 0.3e-9] source]
+} "*source is missing*"
 
 # TABLE FILES
 harness::equal "table file loads" {

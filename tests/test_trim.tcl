@@ -181,12 +181,12 @@ set text [trim::deck 0.4512 9]
 harness::equal "deck reads the second strobe after F2" {
     regexp {q2 find v\(cmp_q\) at=(\S+)n} $text -> at
     set at
-} 17.0000
+} 22.0000
 harness::equal "deck reads no third strobe" {regexp {q3 find} $text} 0
 harness::equal "deck stops after the last read" {
     regexp {\.tran 100p (\S+)n} $text -> stop
     set stop
-} 17.50
+} 22.50
 harness::equal "deck holds the input" {
     regexp {vlevel vin_source 0 (\S+)} $text -> level
     set level
