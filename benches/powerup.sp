@@ -8,12 +8,16 @@
 
 * SUPPLY AND RESET
 * vdda rises from 0 V over 100 ns while the clock runs and reset holds the
-* switch open. Reset is released 1 ns after the falling edge at 100 ns, the
-* switch closes at 105 ns and the first F0 is at 110 ns. That frame's code is
-* registered at the next F0, 145 ns. The tester pins and the controller's
-* outputs are at vdd throughout.
+* switch open. The tester pins and the controller's outputs are at vdd
+* throughout.
+* Reset is held for 500 ns after the ramp, because the comparator's reference
+* filter charges from vref through its poly resistor with a time constant of
+* about 120 ns once the MOS decoupling has inverted, and the first code needs
+* vref_cmp within a few millivolts. Reset is released 1 ns after the falling
+* edge at 600 ns, the switch closes at 605 ns and the first F0 is at 610 ns.
+* That frame's code is registered at the next F0, 645 ns.
 .param supply_ramp = 100n
-.param reset_release = 101n
+.param reset_release = 601n
 
 * TESTER PINS
 * Normal mode at trim code 1001, as the channel bench
@@ -39,7 +43,7 @@ vlevel vin_source 0 0.3
 rsource vin_source vin 50
 
 * Every capacitor starts empty.
-.tran 50p 150n uic
+.tran 50p 650n uic
 .save v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dvalid)
 
 .control

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] waveform.tcl]
 namespace eval powerup {
     # matching the input, clock and reset of the power-up deck
     variable level 0.3        ;# vin, V
-    variable firstF0 110e-9   ;# F0 of the first frame after release
+    variable firstF0 610e-9   ;# F0 of the first frame after release
     variable period 5e-9
     variable readAfter 2.5e-9 ;# dout read this long after the next F0
 }

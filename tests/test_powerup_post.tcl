@@ -14,7 +14,7 @@ file mkdir $scratch
 proc makeTable {code {vdd 1.8} {dvalidOk 1} {midBit ""}} {
     set result [expr {$powerup::firstF0 + 7 * $powerup::period}]
     set table [dict create]
-    for {set t 0.0} {$t <= 150e-9} {set t [expr {$t + 50e-12}]} {
+    for {set t 500e-9} {$t <= 650e-9} {set t [expr {$t + 50e-12}]} {
         set since [expr {$t - $result}]
         set shown [expr {$since > 0.3e-9 ? $code : 42}]
         dict lappend table time $t
@@ -30,7 +30,7 @@ proc makeTable {code {vdd 1.8} {dvalidOk 1} {midBit ""}} {
     return $table
 }
 
-harness::equal "read 2.5 ns after the second F0" {expr {[powerup::readTime] * 1e9}} 147.5 1e-6
+harness::equal "read 2.5 ns after the second F0" {expr {[powerup::readTime] * 1e9}} 647.5 1e-6
 harness::equal "ideal code" {dict get [powerup::figures [makeTable 21] 1.8 0.9] first_code_error_lsb} 0
 harness::equal "code read" {dict get [powerup::figures [makeTable 21] 1.8 0.9] first_code} 21
 harness::equal "two high" {dict get [powerup::figures [makeTable 23] 1.8 0.9] first_code_error_lsb} 2
@@ -44,7 +44,7 @@ harness::equal "ideal code follows vref" {
 harness::fails "dvalid low fails" {powerup::figures [makeTable 21 1.8 0] 1.8 0.9} "*dvalid is low*"
 harness::fails "mid-level bit fails" {powerup::figures [makeTable 21 1.8 1 3] 1.8 0.9} "*d3*mid-level*"
 harness::fails "run that stops early fails" {
-    set short [dict create time {0 100e-9} d5 {0 0} d4 {0 0} d3 {0 0} d2 {0 0} d1 {0 0} d0 {0 0} dvalid {0 0}]
+    set short [dict create time {0 600e-9} d5 {0 0} d4 {0 0} d3 {0 0} d2 {0 0} d1 {0 0} d0 {0 0} dvalid {0 0}]
     powerup::figures $short 1.8 0.9
 } "*outside the simulated*"
 harness::fails "missing bit fails" {powerup::figures [dict remove [makeTable 21] d2] 1.8 0.9} "*d2 is missing*"
