@@ -75,11 +75,11 @@ switch_tracking is the one row not met. It is listed in signoff/pending with its
 | vin | in | analog input, 0 to 0.9 V |
 | vref | in | 0.9 V reference |
 | clk | in | 200 MHz bit clock |
-| rst_n | in | asynchronous reset of the controller, low active; the first frame after release starts with sampling |
+| rst_n | in | asynchronous reset of the controller, low active; the switch is held open in reset, and the first frame after release starts with a closing edge that gives no result |
 | trim[3:0] | in | comparator offset trim, offset binary; 1000 is the default |
 | test | in | test mode |
 | tcode[5:0] | in | trial code T, 1 to 63; the array is held at the pattern whose threshold is T LSB (0 acts as 32) |
-| dout[5:0] | out | conversion result, updated at F6; in test mode the frame's six decisions, first strobe in bit 5 |
+| dout[5:0] | out | conversion result, updated at the F0 after the frame's F6; in test mode the frame's six decisions, first strobe in bit 5 |
 | dvalid | out | high for one cycle after each result |
 | cmp_q | out | the decision registered at each falling edge, in both modes |
 | vdda, vddd, vss | supply | analog and logic supplies (both at the corner's vdd), one ground |
