@@ -124,7 +124,8 @@ module sar_ctrl (
     // Reset holds the switch open, so the first frame after release starts
     // with a closing edge that registers no result.
     // The result is taken at the F0 after F6, when the last decision has been
-    // in cmp_q for a cycle, so dout stays out of the decision path. In test
+    // in cmp_q for a cycle, so dout stays out of the decision path. dout and
+    // dvalid find F0 from step 0, which keeps their loads off armed. In test
     // mode the capacitors stay put and dout carries the six decisions of the
     // frame, first strobe in bit 5.
     always_ff @(negedge clk or negedge rst_n) begin
