@@ -15,7 +15,7 @@ xswitch_p top gate_p_late vin body_p sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
 * input rises, left a 7 mV spread. gate_p_late is gate_p through two inverters, so that
 * the PMOS and the capacitor act as boost falls through vin plus a threshold, and not
 * while the NMOS still conducts and vin would refill the top plate.
-xcompensate top gate_p_late sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; 17 fF, the NMOS charge at mid-range
+xcompensate top gate_p_late sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 ; 15 fF, the NMOS charge at mid-range
 xlate_b_n gate_p_late_b gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlate_b_p gate_p_late_b gate_p vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlate_n gate_p_late gate_p_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,10 +27,10 @@ xlate_p gate_p_late gate_p_late_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 a
 * before held lets the DAC move. The NMOS joins sit in the isolated p-well, with no body
 * effect, and the PMOS join in the switch n-well takes body_p down for high inputs. The
 * rail devices sit in the substrate and a vdda n-well.
-xjoin_n body_n join vin body_n sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjoin_n body_n join vin body_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; holds body_n on vin as boost falls
 xjoin_p body_p join vin body_n sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low inputs
 xjoin_pp body_p join_b vin body_p sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high inputs
-xrail_n body_n rail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds body_n when the plates fall
+xrail_n body_n rail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a slow return, which couples little into boost
 xrail_p body_p rail_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLOSE DECODE
@@ -96,36 +96,40 @@ xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.1
 * which keeps its drain within vdda of its body.
 xcboot cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.55 pF, ten times the boost node
 xckick pass_gate kick sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 27 fF, two and a half times pass_gate
-xcharge cap_top boost vdda cap_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompensate_boost boost gate_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; lifts boost as pass_gate falls on closing
+xcharge cap_top boost vdda cap_top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpass boost pass_gate cap_top cap_top sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; boost up within 0.1 ns
-xpass_off pass_gate boost cap_top cap_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_off pass_gate boost cap_top cap_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpass_cas pass_gate vdda pass_mid cap_bottom sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; boost up within 0.3 ns at ss_cold
 xpass_on pass_mid gate_n cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclamp cap_bottom pass_gate boost cap_bottom sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; holds boost within 0.1 V of cap_bottom against pull
 xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; holds cboot on vss while pass_gate discharges into it
 xpull_cas boost vdda pull_mid pull_mid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low Vt and twice pull, so that pull_mid stays high while boost falls
 xpull pull_mid pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range
-xpull_hold pull_mid gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps boost on vss in hold
+xpull_hold pull_mid gate_p_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps boost on vss in hold, and against pass_gate falling on closing
 
-* pull = NOR(gate_n, release) drains boost hard only until the switch is seen off, and
-* xpull_hold takes over, so that xclamp holds boost close to cap_bottom
+* pull = NOR(gate_n, held_late) drains boost hard from the opening edge until after the
+* bodies are back on their rails, which couple into boost as they fall, and xpull_hold
+* takes over
 xpull_ng pull gate_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow falls, so that pull_mid never goes below vss
-xpull_nr pull release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpull_pr pull_p1 release vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpull_nr pull held_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpull_pr pull_p1 held_late vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xpull_pg pull gate_n pull_p1 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; opening edge
 
-* kick = NOR(gate_n, arm_close) rises as gate_n falls on opening, and falls at R6 while
-* xpass_off still holds pass_gate on cap_top, so that the closing edge gives pass_gate no
-* downward kick and it never goes below vss.
-xkick_ng kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_na kick arm_close vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall at R6
-xkick_pa kick_p1 arm_close vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xkick_pg kick gate_n kick_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; opening edge into ckick
+* kick = NAND(gate_n, join) rises as gate_n falls on opening, and falls slowly once the
+* bodies have joined, while xpass_on holds pass_gate on cap_bottom, so that no edge of it
+* meets pass_gate floating in hold or at the closing edge.
+xkick_ng kick gate_n kick_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall
+xkick_nj kick_n1 join vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick_pg kick gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; opening edge into ckick
+xkick_pj kick join vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; holds kick against the closing edge
 
 * lift = NOR(join_b, gate_p), so lift waits for the bodies on closing and drops on the
-* opening edge. ground = NOR(lift, join AND gate_n) holds cap_bottom on vss until the
-* bodies have joined, against the kick on pass_gate, and never overlaps lift.
+* opening edge. ground = NOR(lift, join AND gate_n, on_sense AND gate_p) holds cap_bottom
+* on vss until the bodies have joined, and on opening takes it back only once the switch
+* is seen off, so that cboot floats at vin while xclamp helps boost down and the opening
+* instant does not follow the input. lift and ground never overlap.
 xlift_nj lift join_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_ng lift gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift_pj lift_p1 join_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -133,9 +137,13 @@ xlift_pg lift gate_p lift_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 xground_nl ground lift vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xground_nj ground join ground_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xground_ng ground_n1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xground_pl ground_p1 lift vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xground_pj ground join ground_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xground_pg ground gate_n ground_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xground_ns ground on_sense ground_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xground_np ground_n2 gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xground_pl ground_p1 lift vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xground_pj ground_p2 join ground_p1 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xground_pg ground_p2 gate_n ground_p1 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xground_ps ground on_sense ground_p2 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xground_pp ground gate_p ground_p2 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * SWITCH SENSE
 * pull_mid follows boost once boost is below the cascode's gate less a threshold, so a
