@@ -522,15 +522,19 @@ vwire m2 $decap_vss [expr {$bank_bottom + 0.3}] $decap_top 1.0
 vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] [expr {max($decap_top, [dict get $rail_p 3] + 0.3)}] 1.0
 
 # SAMPLING SWITCH
-# The devices of the schematic, in rows of single devices with every source side at the
+# The devices of the schematic in rows of single devices with every source side at the
 # bottom: NMOS on the vss rail, PMOS 1.2 um higher on the vdda rail. Each other terminal
-# climbs on metal 2 into the channel above its row, where every net has a metal 3 track.
-# Nets used in more than one row pass between channels on metal 2 to the left of the
-# rows. The top plate is a metal 4 bar at the foot of its channel that runs to the exit.
+# climbs on metal 2 into the channel above its row, where every net has a metal 3 track,
+# and nets used in more than one row pass between channels on metal 2 left of the rows.
+# The lower rows stack down from just under the array. The top one ends at the top-plate
+# exit and holds the switch and the bootstrap, whose capacitors stand over its channel.
+# The upper rows sit above the capacitors, left of the array. The top plate is a metal 4
+# bar at the foot of the top channel.
 
-# The isolated p-well: the kit's deep n-well with its n-well and n-tap ring, which metal 1
-# ties to the vdda rail on its left side.
-proc isolated_well {left bottom right top vdda_y} {
+# Isolated p-wells: the kit's deep n-well with its n-well and n-tap ring, which metal 1
+# ties to the vdda rail on its left side. Neighbouring p-wells share one deep n-well and
+# are split by n-well strips.
+proc isolated_well {left bottom right top vdda_y strips} {
     box [grid $left]um [grid $bottom]um [grid $right]um [grid $top]um
     sky130::deep_nwell_draw
     set ring [expr {$left - 0.03}]
@@ -538,210 +542,436 @@ proc isolated_well {left bottom right top vdda_y} {
     vwire m1 $ring [expr {$bottom + 0.44}] [expr {$top - 0.44}] 0.29
     via1 $ring $vdda_y
     via2 $ring $vdda_y v
+    foreach strip $strips {
+        rect nwell [expr {$strip - 0.715}] $bottom [expr {$strip + 0.715}] $top
+    }
 }
 
-# name type w l nf drain gate source body
+# name type w l nf, then the terminals in netlist order (MOS: drain gate source body;
+# MIM: top plate, bottom plate)
 set switch_devices {
-    xswitch_n      nfet_01v8_lvt 24    0.15 4 top           gate_n        vin           body_n
-    xswitch_p      pfet_01v8_lvt 14.6  0.35 4 top           gate_p        vin           body_p
-    xdummy_n       nfet_01v8_lvt 8     0.15 2 top           gate_p        top_dummy     vss
-    xjoin_n        nfet_01v8_lvt 2     0.15 1 body_n        join          vin           body_n
-    xjoin_p        nfet_01v8_lvt 2     0.15 1 body_p        join          vin           body_n
-    xjoin_pp       pfet_01v8_lvt 2     0.35 1 body_p        join_b        vin           body_p
-    xrail_n        nfet_01v8     4     0.15 2 body_n        rail          vss           vss
-    xrail_p        pfet_01v8     4     0.15 2 body_p        rail_b        vdda          vdda
-    xclk_n         nfet_01v8     3     0.15 1 clk_b         clk           vss           vss
-    xclk_p         pfet_01v8     6     0.15 2 clk_b         clk           vdda          vdda
-    xarm_n         nfet_01v8     1     0.15 1 arm_b         arm_open      vss           vss
-    xarm_p         pfet_01v8     2     0.15 1 arm_b         arm_open      vdda          vdda
-    xdecode_nc     nfet_01v8     8     0.15 2 open_request  clk_b         decode_n1     vss
-    xdecode_na     nfet_01v8     8     0.15 2 decode_n1     arm_close     vss           vss
-    xdecode_ns     nfet_01v8     2     0.15 1 open_request  samp          decode_n2     vss
-    xdecode_nb     nfet_01v8     2     0.15 1 decode_n2     arm_b         vss           vss
-    xdecode_nk     nfet_01v8     2     0.15 1 decode_n2     clk           vss           vss
-    xdecode_pa     pfet_01v8     16    0.15 4 decode_p1     arm_close     vdda          vdda
-    xdecode_pc     pfet_01v8     8     0.15 2 decode_p1     clk_b         vdda          vdda
-    xdecode_ps     pfet_01v8     4     0.15 2 open_request  samp          decode_p1     vdda
-    xdecode_pb     pfet_01v8     16    0.15 4 decode_p2     arm_b         decode_p1     vdda
-    xdecode_pk     pfet_01v8     16    0.15 4 open_request  clk           decode_p2     vdda
-    xorb_n         nfet_01v8     8     0.15 2 open_request_b open_request vss          vss
-    xorb_p         pfet_01v8     8     0.15 2 open_request_b open_request vdda         vdda
-    xheld_no       nfet_01v8     8     0.15 2 held          open_request_b vss          vss
-    xheld_nr       nfet_01v8     3     0.15 2 held          rail_b        vss           vss
-    xheld_po       pfet_01v8     24    0.15 6 held_p1       open_request_b vdda         vdda
-    xheld_pr       pfet_01v8     24    0.15 6 held          rail_b        held_p1       vdda
-    xgate_n_no     nfet_01v8     6     0.15 3 gate_n        open_request  vss           vss
-    xgate_n_nh     nfet_01v8     2     0.15 1 gate_n        held          vss           vss
-    xgate_n_po     pfet_01v8     24    0.15 6 gate_n_p1     open_request  vdda          vdda
-    xgate_n_ph     pfet_01v8     24    0.15 6 gate_n        held          gate_n_p1     vdda
-    xgate_p_n      nfet_01v8     3     0.15 1 gate_p        gate_n        vss           vss
-    xgate_p_p      pfet_01v8     8     0.15 2 gate_p        gate_n        vdda          vdda
-    xdelay1_n      nfet_01v8     3     0.15 1 delay1        gate_n        vss           vss
-    xdelay1_p      pfet_01v8     4     0.15 1 delay1        gate_n        vdda          vdda
-    xdelay2_n      nfet_01v8     3     0.15 1 delay2        delay1        vss           vss
-    xdelay2_p      pfet_01v8     4     0.15 1 delay2        delay1        vdda          vdda
-    xdelay3_n      nfet_01v8     3     0.15 1 delay3        delay2        vss           vss
-    xdelay3_p      pfet_01v8     4     0.15 1 delay3        delay2        vdda          vdda
-    xdelay4_n      nfet_01v8     3     0.15 1 delayed       delay3        vss           vss
-    xdelay4_p      pfet_01v8     4     0.15 1 delayed       delay3        vdda          vdda
-    xready_nd      nfet_01v8     4     0.15 1 ready_b       delayed       ready_n1      vss
-    xready_no      nfet_01v8     4     0.15 1 ready_n1      open_request_b vss          vss
-    xready_po      pfet_01v8     12     0.15 3 ready_b       open_request_b vdda         vdda
-    xready_pd      pfet_01v8     1     0.15 1 ready_b       delayed       vdda          vdda
-    xjoin_no       nfet_01v8     8       0.15 2 join          open_request  vss           vss
-    xjoin_nr       nfet_01v8     1     0.15 1 join          rail          vss           vss
-    xjoin_po       pfet_01v8     8     0.15 2 join_p1       open_request  vdda          vdda
-    xjoin_pr       pfet_01v8     8     0.15 2 join          rail          join_p1       vdda
-    xjoin_inv_n    nfet_01v8     3     0.15 1 join_b        join          vss           vss
-    xjoin_inv_p    pfet_01v8     12     0.15 3 join_b        join          vdda          vdda
-    xrail_b_nj     nfet_01v8     12     0.15 3 rail_b        join_b        rail_b_n1     vss
-    xrail_b_nr     nfet_01v8     12     0.15 3 rail_b_n1     ready_b       vss           vss
-    xrail_b_pj     pfet_01v8     8     0.15 2 rail_b        join_b        vdda          vdda
-    xrail_b_pr     pfet_01v8     4     0.15 1 rail_b        ready_b       vdda          vdda
-    xrail_inv_n    nfet_01v8     3     0.15 1 rail          rail_b        vss           vss
-    xrail_inv_p    pfet_01v8     6     0.15 2 rail          rail_b        vdda          vdda
+    xswitch_n      nfet_01v8_lvt 24   0.15 4 top            boost          vin            body_n
+    xswitch_p      pfet_01v8_lvt 8    0.35 2 top            gate_p_late    vin            body_p
+    xcompensate    cap_mim_m3_1  2.6  2.6  1 top            gate_p_late
+    xlate_b_n      nfet_01v8     1    0.15 1 gate_p_late_b  gate_p         vss            vss
+    xlate_b_p      pfet_01v8     2    0.15 1 gate_p_late_b  gate_p         vdda           vdda
+    xlate_n        nfet_01v8     1    0.15 1 gate_p_late    gate_p_late_b  vss            vss
+    xlate_p        pfet_01v8     3    0.15 1 gate_p_late    gate_p_late_b  vdda           vdda
+    xjoin_n        nfet_01v8_lvt 2    0.15 1 body_n         join           vin            body_n
+    xjoin_p        nfet_01v8_lvt 2    0.15 1 body_p         join           vin            body_n
+    xjoin_pp       pfet_01v8_lvt 2    0.35 1 body_p         join_b         vin            body_p
+    xrail_n        nfet_01v8     4    0.15 2 body_n         rail           vss            vss
+    xrail_p        pfet_01v8     4    0.15 2 body_p         rail_b         vdda           vdda
+    xclk_n         nfet_01v8     3    0.15 1 clk_b          clk            vss            vss
+    xclk_p         pfet_01v8     6    0.15 2 clk_b          clk            vdda           vdda
+    xarm_n         nfet_01v8     1    0.15 1 arm_b          arm_open       vss            vss
+    xarm_p         pfet_01v8     2    0.15 1 arm_b          arm_open       vdda           vdda
+    xdecode_nc     nfet_01v8     8    0.15 2 open_request   clk_b          decode_n1      vss
+    xdecode_na     nfet_01v8     8    0.15 2 decode_n1      arm_close      vss            vss
+    xdecode_ns     nfet_01v8     2    0.15 1 open_request   samp           decode_n2      vss
+    xdecode_nb     nfet_01v8     2    0.15 1 decode_n2      arm_b          vss            vss
+    xdecode_nk     nfet_01v8     2    0.15 1 decode_n2      clk            vss            vss
+    xdecode_pa     pfet_01v8     16   0.15 4 decode_p1      arm_close      vdda           vdda
+    xdecode_pc     pfet_01v8     8    0.15 2 decode_p1      clk_b          vdda           vdda
+    xdecode_ps     pfet_01v8     4    0.15 2 open_request   samp           decode_p1      vdda
+    xdecode_pb     pfet_01v8     16   0.15 4 decode_p2      arm_b          decode_p1      vdda
+    xdecode_pk     pfet_01v8     16   0.15 4 open_request   clk            decode_p2      vdda
+    xorb_n         nfet_01v8     8    0.15 2 open_request_b open_request   vss            vss
+    xorb_p         pfet_01v8     8    0.15 2 open_request_b open_request   vdda           vdda
+    xheld_no       nfet_01v8     8    0.15 2 held           open_request_b vss            vss
+    xheld_nr       nfet_01v8     3    0.15 2 held           rail_b         vss            vss
+    xheld_po       pfet_01v8     24   0.15 6 held_p1        open_request_b vdda           vdda
+    xheld_pr       pfet_01v8     24   0.15 6 held           rail_b         held_p1        vdda
+    xplate1_n      nfet_01v8     0.42 0.15 1 plate1         held           vss            vss
+    xplate1_p      pfet_01v8     1    0.15 1 plate1         held           vdda           vdda
+    xplate2_n      nfet_01v8     0.42 0.5  1 held_late      plate1         vss            vss
+    xplate2_p      pfet_01v8     1    0.15 1 held_late      plate1         vdda           vdda
+    xgate_n_no     nfet_01v8     3    0.15 1 gate_n         open_request   vss            vss
+    xgate_n_nh     nfet_01v8     1    0.15 1 gate_n         held_late      vss            vss
+    xgate_n_po     pfet_01v8     8    0.15 2 gate_n_p1      open_request   vdda           vdda
+    xgate_n_ph     pfet_01v8     8    0.15 2 gate_n         held_late      gate_n_p1      vdda
+    xgate_p_n      nfet_01v8     3    0.15 1 gate_p         gate_n         vss            vss
+    xgate_p_p      pfet_01v8     8    0.15 2 gate_p         gate_n         vdda           vdda
+    xcboot         cap_mim_m3_1  16   16   1 cap_top        cap_bottom
+    xckick         cap_mim_m3_1  4    4    1 pass_gate      gate_p
+    xcharge        pfet_01v8     2    0.15 1 cap_top        boost          vdda           cap_top
+    xpass          pfet_01v8     6    0.15 2 boost          pass_gate      cap_top        cap_top
+    xpass_off      pfet_01v8     1    0.15 1 pass_gate      boost          cap_top        cap_top
+    xpass_cas      nfet_01v8_lvt 1    0.15 1 pass_gate      vdda           pass_mid       cap_bottom
+    xpass_on       nfet_01v8_lvt 1    0.15 1 pass_mid       gate_n         cap_bottom     cap_bottom
+    xlift          nfet_01v8_lvt 4    0.15 1 vin            lift           cap_bottom     cap_bottom
+    xground        nfet_01v8     4    0.15 1 cap_bottom     ground         vss            vss
+    xpull_cas      nfet_01v8_lvt 8    0.15 2 boost          vdda           pull_mid       pull_mid
+    xpull          nfet_01v8     4    0.15 1 pull_mid       gate_p         vss            vss
+    xlift_nj       nfet_01v8     1    0.15 1 lift           join_b         vss            vss
+    xlift_ng       nfet_01v8     1    0.15 1 lift           gate_p         vss            vss
+    xlift_pj       pfet_01v8     4    0.15 1 lift_p1        join_b         vdda           vdda
+    xlift_pg       pfet_01v8     4    0.15 1 lift           gate_p         lift_p1        vdda
+    xground_nl     nfet_01v8     1    0.15 1 ground         lift           vss            vss
+    xground_nj     nfet_01v8     2    0.15 1 ground         join           ground_n1      vss
+    xground_ng     nfet_01v8     2    0.15 1 ground_n1      gate_n         vss            vss
+    xground_pl     pfet_01v8     4    0.15 1 ground_p1      lift           vdda           vdda
+    xground_pj     pfet_01v8     4    0.15 1 ground         join           ground_p1      vdda
+    xground_pg     pfet_01v8     4    0.15 1 ground         gate_n         ground_p1      vdda
+    xsense_n       nfet_01v8     0.42 1    1 off            pull_mid       vss            vss
+    xsense_p       pfet_01v8     2    0.15 1 off            pull_mid       vdda           vdda
+    xon_n          nfet_01v8     1    0.15 1 on_sense       off            vss            vss
+    xon_p          pfet_01v8     2    0.15 1 on_sense       off            vdda           vdda
+    xrelease_no    nfet_01v8     1    0.15 1 release        open_request_b vss            vss
+    xrelease_ns    nfet_01v8     1    0.15 1 release        on_sense       vss            vss
+    xrelease_po    pfet_01v8     4    0.15 1 release_p1     open_request_b vdda           vdda
+    xrelease_ps    pfet_01v8     4    0.15 1 release        on_sense       release_p1     vdda
+    xdelay1_n      nfet_01v8     3    0.15 1 delay1         gate_n         vss            vss
+    xdelay1_p      pfet_01v8     4    0.15 1 delay1         gate_n         vdda           vdda
+    xdelay2_n      nfet_01v8     3    0.15 1 delay2         delay1         vss            vss
+    xdelay2_p      pfet_01v8     4    0.15 1 delay2         delay1         vdda           vdda
+    xdelay3_n      nfet_01v8     3    0.15 1 delay3         delay2         vss            vss
+    xdelay3_p      pfet_01v8     4    0.15 1 delay3         delay2         vdda           vdda
+    xdelay4_n      nfet_01v8     3    0.15 1 delayed        delay3         vss            vss
+    xdelay4_p      pfet_01v8     4    0.15 1 delayed        delay3         vdda           vdda
+    xready_nd      nfet_01v8     4    0.15 1 ready_b        delayed        ready_n1       vss
+    xready_no      nfet_01v8     4    0.15 1 ready_n1       open_request_b vss            vss
+    xready_po      pfet_01v8     12   0.15 3 ready_b        open_request_b vdda           vdda
+    xready_pd      pfet_01v8     1    0.15 1 ready_b        delayed        vdda           vdda
+    xjoin_no       nfet_01v8     8    0.15 2 join           release        vss            vss
+    xjoin_nr       nfet_01v8     1    0.15 1 join           rail           vss            vss
+    xjoin_po       pfet_01v8     8    0.15 2 join_p1        release        vdda           vdda
+    xjoin_pr       pfet_01v8     8    0.15 2 join           rail           join_p1        vdda
+    xjoin_inv_n    nfet_01v8     3    0.15 1 join_b         join           vss            vss
+    xjoin_inv_p    pfet_01v8     12   0.15 3 join_b         join           vdda           vdda
+    xrail_b_nj     nfet_01v8     12   0.15 3 rail_b         join_b         rail_b_n1      vss
+    xrail_b_nr     nfet_01v8     12   0.15 3 rail_b_n1      ready_b        vss            vss
+    xrail_b_pj     pfet_01v8     8    0.15 2 rail_b         join_b         vdda           vdda
+    xrail_b_pr     pfet_01v8     4    0.15 1 rail_b         ready_b        vdda           vdda
+    xrail_inv_n    nfet_01v8     3    0.15 1 rail           rail_b         vss            vss
+    xrail_inv_p    pfet_01v8     6    0.15 2 rail           rail_b         vdda           vdda
 }
+
+# Rows from the bottom. The first four stand below the array, the last two left of it.
 set switch_rows {
-    {xheld_pr xheld_po xheld_nr xheld_no xorb_n xorb_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p}
+    {xheld_pr xheld_po xheld_nr xheld_no xorb_n xorb_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p xplate1_n xplate1_p xplate2_n xplate2_p}
     {xdecode_pk xdecode_ps xdecode_ns xdecode_nc xdecode_nk xdecode_nb xdecode_pb xdecode_pa xdecode_pc xdecode_na xclk_n xclk_p xarm_n xarm_p}
     {xrail_inv_n xrail_inv_p xrail_b_nj xrail_b_nr xrail_b_pj xrail_b_pr xready_nd xready_no xready_po xready_pd xdelay4_p xdelay4_n xdelay3_p xdelay3_n xdelay2_p xdelay2_n xdelay1_p xdelay1_n}
-    {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xrail_n xrail_p xjoin_pp xjoin_p xjoin_n xswitch_n xdummy_n xswitch_p}
+    {xjoin_pp xrail_p xrail_n xpass_off xcharge xpass xpass_cas xpass_on xlift xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
+    {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xlift_nj xlift_ng xlift_pj xlift_pg xground_nl xground_nj xground_ng xground_pl xground_pj xground_pg}
+    {xsense_n xsense_p xon_n xon_p xrelease_no xrelease_ns xrelease_po xrelease_ps xground xpull xlate_b_n xlate_b_p xlate_n xlate_p}
 }
+set lower_rows 4
 set switch_ports {vin clk samp arm_open arm_close held}
-set isolated {xjoin_p xjoin_n xswitch_n}
 
-foreach {name type w l nf drain gate source body} $switch_devices {
-    dict set switch $name [list $type $w $l $nf $drain $gate $source $body]
+# Devices in p-wells of their own
+set isolated {{xpass_cas xpass_on xlift} {xpull_cas} {xjoin_p xjoin_n xswitch_n}}
+
+# Capacitors over the top channel, left to right, each from above the device named or
+# against the array
+set capacitor_sites {xcboot xpass_off xckick xpass_cas xcompensate array}
+
+# Tracks on the far side of the top channel from the top-plate bar, in this order
+set far_tracks {vin boost pass_gate cap_top gate_p cap_bottom}
+
+set switch [dict create]
+set capacitors {}
+foreach line [split $switch_devices \n] {
+    if {[llength $line] == 0} continue
+    set terminals [lassign $line name type w l nf]
+    dict set switch $name [list $type $w $l $nf {*}$terminals]
+    if {$type eq "cap_mim_m3_1"} {
+        lappend capacitors $name
+    }
+}
+set top_row [expr {$lower_rows - 1}]
+
+proc pwell_of {name} {
+    global isolated
+    for {set k 0} {$k < [llength $isolated]} {incr k} {
+        if {$name in [lindex $isolated $k]} { return $k }
+    }
+    return -1
 }
 
-# Nets that need metal 2 between channels, each with its own line left of the rows
+# Nets on a device's columns. The ring carries the body, so a column on the body's net
+# ties to the ring bar, and that net goes on the even columns.
+proc column_nets {name} {
+    global switch
+    lassign [dict get $switch $name] type w l nf drain gate source body
+    if {$drain eq $body && $source ne $body} {
+        return [list $drain $source]
+    }
+    return [list $source $drain]
+}
+
+# Device places along a row from 0, each deep n-well's span with its strips, and the
+# right end of the last device
+proc row_places {row} {
+    global switch isolated
+    set x 0
+    set places {}
+    set wells {}
+    set previous ""
+    foreach name $row next [lrange $row 1 end] {
+        lassign [dict get $switch $name] type w l nf
+        set group [pwell_of $name]
+        if {$group >= 0 && [lindex $isolated $group 0] eq $name} {
+            if {$previous ne "" && [pwell_of $previous] >= 0} {
+                # A strip 0.87 um from the rings on either side
+                lappend strips [expr {$x - 1.9 + 0.87 + 0.715}]
+                set x [expr {$x - 1.9 + 3.17}]
+            } else {
+                set x [expr {$x + 4.8}]
+                set well_left [expr {$x - 1.9}]
+                set strips {}
+                set members {}
+            }
+        }
+        dict set places $name $x
+        if {$group >= 0} {
+            lappend members $name
+        }
+        set right [expr {$x + [device_width [list $type $w $l $nf]]}]
+        set x [expr {$right + 1.9}]
+        if {$group >= 0 && [lindex $isolated $group end] eq $name} {
+            set following [expr {$next eq "" ? -1 : [pwell_of $next]}]
+            if {$following < 0 || [lindex $isolated $following 0] ne $next} {
+                lappend wells [list $well_left $x $strips $members]
+                set x [expr {$x + 4.8}]
+            }
+        }
+        set previous $name
+    }
+    return [list $places $wells $right]
+}
+
+# Channel nets of each row, the top row's capacitors included
 set row_nets {}
 foreach row $switch_rows {
+    set names $row
+    if {[llength $row_nets] == $top_row} {
+        lappend names {*}$capacitors
+    }
     set nets {}
-    foreach name $row {
-        lassign [dict get $switch $name] type w l nf drain gate source body
-        foreach net [list $drain $gate $source $body] {
+    foreach name $names {
+        foreach net [lrange [dict get $switch $name] 4 end] {
             if {$net ni {vss vdda} && $net ni $nets} { lappend nets $net }
         }
     }
     lappend row_nets $nets
 }
-set through {}
-foreach nets $row_nets {
-    foreach net $nets {
-        set count 0
-        foreach other $row_nets { if {$net in $other} { incr count } }
-        if {$count > 1 && $net ni $through} { lappend through $net }
+
+# Nets used in more than one row, each on a metal 2 line left of the rows. Lines whose
+# rows do not overlap share a slot.
+set through_span {}
+for {set r 0} {$r < [llength $row_nets]} {incr r} {
+    foreach net [lindex $row_nets $r] {
+        if {[dict exists $through_span $net]} {
+            dict set through_span $net [list [lindex [dict get $through_span $net] 0] $r]
+        } else {
+            dict set through_span $net [list $r $r]
+        }
     }
+}
+set through {}
+set slot_ends {}
+dict for {net span} $through_span {
+    lassign $span first last
+    if {$first == $last} continue
+    set slot 0
+    while {$slot < [llength $slot_ends] && [lindex $slot_ends $slot] >= $first} {
+        incr slot
+    }
+    if {$slot == [llength $slot_ends]} {
+        lappend slot_ends $last
+    } else {
+        lset slot_ends $slot $last
+    }
+    dict set through_slot $net $slot
+    lappend through $net
 }
 
 set switch_width 0
+set row_plan {}
 foreach row $switch_rows {
-    set x 0
-    foreach name $row {
-        lassign [dict get $switch $name] type w l nf
-        set x [expr {$x + [device_width [list $type $w $l $nf]] + 1.9}]
-        if {$name in [list [lindex $isolated 0] [lindex $isolated end]]} {
-            set x [expr {$x + 4.8}]
-        }
-    }
-    set switch_width [expr {max($switch_width, $x)}]
+    set plan [row_places $row]
+    lappend row_plan $plan
+    set switch_width [expr {max($switch_width, [lindex $plan 2] + 1.9)}]
 }
 set switch_right [expr {$top_exit - 1.5}]
 set switch_left [expr {$switch_right - $switch_width}]
-set through_x {}
+set upper_right -1.5
+set strap_vss [expr {$switch_left - 1.0}]
+set strap_vdda [expr {$switch_left - 1.7}]
+set rail_start [expr {$switch_left - 2.0}]
 foreach net $through {
-    dict set through_x $net [expr {$switch_left - 1.0 - 0.7 * [lsearch $through $net]}]
+    dict set through_x $net [expr {$switch_left - 2.6 - 0.7 * [dict get $through_slot $net]}]
 }
 
-# The rows stack down from just under the array, so the top plate has a short way out.
-set switch_height 0
+# A column on its rail's net, where the ring carries another body, reaches the rail
+# through a track of its own
+proc rail_columns {name} {
+    global switch
+    lassign [dict get $switch $name] type w l nf drain gate source body
+    set rail [expr {[string match n* $type] ? "vss" : "vdda"}]
+    if {$body eq $rail || $rail ni [column_nets $name]} {
+        return ""
+    }
+    return $rail
+}
+
+proc channel_tracks {nets rails} {
+    global far_tracks
+    set order {}
+    if {"top" in $nets} { lappend order top }
+    foreach net [concat $nets $rails] {
+        if {$net ne "top" && $net ni $far_tracks && $net ni $order} { lappend order $net }
+    }
+    foreach net $far_tracks {
+        if {$net in $nets} { lappend order $net }
+    }
+    return $order
+}
+
+# Row heights, and the top channel clear of the array's bottom row so that the link from
+# the compensation capacitor to the exit passes under it
+set heights {}
 foreach row $switch_rows nets $row_nets {
     set tallest 0
+    set rails {}
     foreach name $row {
         lassign [dict get $switch $name] type w l nf
         set lift [expr {[string match n* $type] ? 0 : 1.2}]
         set tallest [expr {max($tallest, $lift + [device_height [list $type $w $l $nf]])}]
+        set rail [rail_columns $name]
+        if {$rail ne "" && $rail ni $rails} { lappend rails $rail }
     }
-    set channel [expr {1.3 + 0.7 * [llength $nets] + ("top" in $nets ? 0.2 : 0) + 0.8}]
-    set switch_height [expr {$switch_height + $tallest + $channel}]
+    set count [llength [channel_tracks $nets $rails]]
+    lappend heights [expr {$tallest + 1.3 + 0.7 * $count + ("top" in $nets ? 0.2 : 0) + 0.8}]
 }
-set y [expr {-1.5 - $switch_height}]
+set lower_top -2.0
+set y $lower_top
+foreach height [lrange $heights 0 $top_row] {
+    set y [expr {$y - $height}]
+}
+
+# Metal 2 risers in the top channel, as x and upper end, for the capacitors' feeds
+set risers {}
+
+proc clear_x {preferred low high target} {
+    global risers
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$preferred + 0.05 * $step}] [expr {$preferred - 0.05 * $step}]] {
+            if {$x < $low || $x > $high} continue
+            set clear 1
+            foreach riser $risers {
+                lassign $riser riser_x riser_top
+                if {abs($x - $riser_x) < 0.55 && $riser_top > $target - 0.4} { set clear 0 }
+            }
+            if {$clear} { return $x }
+        }
+    }
+    error "no clear feed between $low and $high"
+}
+
+set generated_caps [dict create]
 set switch_rails {}
-foreach row $switch_rows nets $row_nets {
-    set x $switch_left
+set all_rails {}
+for {set r 0} {$r < [llength $switch_rows]} {incr r} {
+    set row [lindex $switch_rows $r]
+    set nets [lindex $row_nets $r]
+    lassign [lindex $row_plan $r] places wells width
+    if {$r == $top_row} {
+        set origin [expr {$switch_right - 1.0 - $width}]
+    } else {
+        set origin $switch_left
+    }
+    if {$r > $top_row} {
+        set right [expr {$origin + $width + 0.8}]
+        if {$right > $upper_right} {
+            error "switch row $r reaches x = $right, into the array"
+        }
+        set vss_end $right
+        set vdda_end $right
+    } elseif {$r == 0} {
+        # The bottom row's rails stop short of the bank's first rails, which reach over to
+        # the joins, and take their supplies from the straps on the left
+        set vss_end [expr {$switch_right - 0.5}]
+        set vdda_end $vss_end
+    } else {
+        set vss_end [expr {$switch_right + 0.8}]
+        set vdda_end [expr {$switch_right + 1.5}]
+    }
     set taps {}
+    set rails {}
     set row_top $y
+    set device_tops {}
     foreach name $row {
         lassign [dict get $switch $name] type w l nf drain gate source body
-        set spec [list $type $w $l $nf]
         set rail [expr {[string match n* $type] ? "vss" : "vdda"}]
+        set rail_y [expr {$rail eq "vss" ? $y : $y + 1.2}]
         set tied [expr {$body eq $rail}]
-        if {$name eq [lindex $isolated 0]} {
-            set x [expr {$x + 4.8}]
-            set well [list [expr {$x - 1.9}] [expr {$y - 1.9}] $x $y]
-        }
-        set device [mos $type $w $l $nf $x [expr {$rail eq "vss" ? $y : $y + 1.2}] bottom $tied]
+        set x [expr {$origin + [dict get $places $name]}]
+        set device [mos $type $w $l $nf $x $rail_y bottom $tied]
         set top_y [expr {[dict get $device y] + [dict get $device height]}]
         set row_top [expr {max($row_top, $top_y)}]
+        set right [expr {$x + [dict get $device width]}]
+        dict set device_tops $name $top_y
         if {!$tied} {
-            # A body of its own: the ring's bar runs left to a riser into the channel
+            # The ring's bar runs left to a riser into the channel
             set riser [expr {$x - 0.45}]
             hwire m2 [expr {$riser - 0.13}] [expr {$x + 0.3}] [dict get $device source_y] 0.4
             lappend taps [list $body riser $riser [dict get $device source_y]]
         }
-        if {$name in $isolated} {
-            lset well 2 [expr {$x + [dict get $device width] + 1.9}]
-            lset well 3 [expr {max([lindex $well 3], $top_y + 1.9)}]
-        }
+        lassign [column_nets $name] even odd
         for {set i 0} {$i <= $nf} {incr i} {
-            set net [expr {$i % 2 == 0 ? $source : $drain}]
-            if {$net eq $rail} {
+            set net [expr {$i % 2 == 0 ? $even : $odd}]
+            if {$net eq $body} {
                 column $device $i
             } else {
                 lappend taps [list $net column $device $i]
             }
         }
+        if {[rail_columns $name] ne ""} {
+            lappend rails $rail
+            lappend taps [list $rail riser [expr {$right + 0.95}] $rail_y]
+            via2 [expr {$right + 0.95}] $rail_y v
+        }
         set fingers {}
         for {set j 0} {$j < $nf} {incr j} { lappend fingers $j }
-        set gate_x [expr {$x + [dict get $device width] + 0.45}]
+        set gate_x [expr {$right + 0.45}]
         set rows [gate $device $fingers $gate_x]
-        set via_y [expr {$top_y + 0.55}]
-        vwire m1 $gate_x [expr {[tcl::mathfunc::min {*}$rows] - 0.115}] [expr {$via_y + 0.16}] 0.26
-        via1 $gate_x $via_y
-        lappend taps [list $gate riser $gate_x $via_y]
-        if {$name eq "xdummy_n"} {
-            set link_x [expr {$x + [dict get $device width] + 0.95}]
-        }
-        set x [expr {$x + [dict get $device width] + 1.9}]
-        if {$name eq [lindex $isolated end]} {
-            isolated_well {*}$well [expr {$y + 1.2}]
-            set x [expr {$x + 4.8}]
+        if {$gate in {vss vdda}} {
+            # A gate on a supply drops onto its rail beside the device
+            set supply_y [expr {$gate eq "vss" ? $y : $y + 1.2}]
+            vwire m1 $gate_x [expr {min($supply_y, [tcl::mathfunc::min {*}$rows]) - 0.16}] \
+                [expr {max($supply_y, [tcl::mathfunc::max {*}$rows]) + 0.16}] 0.26
+            via1 $gate_x $supply_y
+            via2 $gate_x $supply_y v
+        } else {
+            set via_y [expr {$top_y + 0.55}]
+            vwire m1 $gate_x [expr {[tcl::mathfunc::min {*}$rows] - 0.115}] [expr {$via_y + 0.16}] 0.26
+            via1 $gate_x $via_y
+            lappend taps [list $gate riser $gate_x $via_y]
         }
     }
-    hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 0.8}] $y 0.6
-    hwire m3 [expr {$switch_left - 0.5}] [expr {$switch_right + 1.5}] [expr {$y + 1.2}] 0.6
-    lappend switch_rails $y [expr {$y + 1.2}]
+    foreach well $wells {
+        lassign $well left right strips members
+        set well_top [tcl::mathfunc::max {*}[lmap name $members {dict get $device_tops $name}]]
+        isolated_well [expr {$origin + $left}] [expr {$y - 1.9}] [expr {$origin + $right}] \
+            [expr {$well_top + 1.9}] [expr {$y + 1.2}] [lmap strip $strips {expr {$origin + $strip}}]
+    }
+    hwire m3 $rail_start $vss_end $y 0.6
+    hwire m3 $rail_start $vdda_end [expr {$y + 1.2}] 0.6
+    via2 $strap_vss $y
+    via2 $strap_vdda [expr {$y + 1.2}]
+    lappend all_rails $y [expr {$y + 1.2}]
+    if {$r > 0 && $r <= $top_row} {
+        lappend switch_rails $y [expr {$y + 1.2}]
+    }
 
     # Channel tracks, the top-plate bar first
     set track_y [expr {$row_top + 1.3}]
     set tracks {}
-    if {"top" in $nets} {
-        dict set tracks top $track_y
-        set track_y [expr {$track_y + 0.9}]
-    }
-    # vin takes the far side of the channel, away from the top-plate bar, and the
-    # dummy's outer diffusions the track next to it
-    set order [lsearch -all -inline -not -exact $nets top]
-    if {"vin" in $order} {
-        set order [concat [lsearch -all -inline -not -exact $order vin] vin]
-    }
-    if {"top_dummy" in $order} {
-        set order [concat top_dummy [lsearch -all -inline -not -exact $order top_dummy]]
-    }
-    foreach net $order {
+    foreach net [channel_tracks $nets [lsort -unique $rails]] {
         dict set tracks $net $track_y
-        set track_y [expr {$track_y + 0.7}]
+        set track_y [expr {$track_y + ($net eq "top" ? 0.9 : 0.7)}]
     }
     set span {}
     foreach tap $taps {
@@ -760,23 +990,80 @@ foreach row $switch_rows nets $row_nets {
             via3 $tap_x $target
             rect m3 [expr {$tap_x - 0.25}] [expr {$target - 0.25}] [expr {$tap_x + 0.25}] [expr {$target + 0.25}]
         }
+        if {$r == $top_row} {
+            lappend risers [list $tap_x $target]
+        }
         dict lappend span $net $tap_x
     }
-    if {"top_dummy" in $nets} {
-        # The metal 1 resistor between the dummy's outer diffusions and the top plate,
-        # in the gap right of the dummy
-        set low [dict get $tracks top]
-        set high [dict get $tracks top_dummy]
-        via3 $link_x $low
-        rect m3 [expr {$link_x - 0.25}] [expr {$low - 0.25}] [expr {$link_x + 0.25}] [expr {$low + 0.25}]
-        foreach y [list $low $high] {
-            via2 $link_x $y v
-            via1 $link_x $y
+    set channel_top [expr {$track_y + 0.8}]
+
+    if {$r == $top_row} {
+        # CAPACITORS
+        # Each stands 0.6 um above the channel. The top plate feeds down on metal 4 to its
+        # track, the bottom plate on metal 2 from a metal 3 tab under its edge. The
+        # compensation capacitor's top plate runs over to the exit instead.
+        set cap_y [expr {$channel_top + 0.6}]
+        set left_limit -1e9
+        foreach {name site} $capacitor_sites {
+            lassign [dict get $switch $name] type w l nf top_net bottom_net
+            set plate_width [expr {$w + 1.86}]
+            set plate_height [expr {$l + 0.4}]
+            if {$site eq "array"} {
+                set left [expr {-1.5 - $plate_width}]
+            } else {
+                set left [expr {max($origin + [dict get $places $site], $left_limit)}]
+            }
+            set left_limit [expr {$left + $plate_width + 1.5}]
+            set key [list $w $l]
+            if {![dict exists $generated_caps $key]} {
+                set cell [string map {. p} [format mim_%gx%g $w $l]]
+                load $cell -force
+                box values 0 0 0 0
+                sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+                box [grid [expr {$w / 2.0 + 0.2}]]um [grid [expr {-$l / 2.0 - 0.3}]]um \
+                    [grid [expr {$w / 2.0 + 1.0}]]um [grid [expr {$l / 2.0 + 0.3}]]um
+                erase via3
+                erase m4
+                rect m3 [expr {$w / 2.0 + 0.2}] [expr {-$l / 2.0 - 0.2}] [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]
+                load dac_core
+                dict set generated_caps $key $cell
+            }
+            place [dict get $generated_caps $key] $left $cap_y
+            set center_x [expr {$left + $w / 2.0 + 0.93}]
+            set center_y [expr {$cap_y + $l / 2.0 + 0.2}]
+            set contact_left [expr {$center_x - $w / 2.0 - 0.535}]
+            set contact_right [expr {$center_x + $w / 2.0 - 0.925}]
+            set contact_bottom [expr {$center_y - $l / 2.0 + 0.195}]
+
+            if {$top_net eq "top"} {
+                set link_y [expr {$contact_bottom + 0.2}]
+                hwire m4 [expr {$contact_left + 0.2}] [expr {$top_exit + 0.4}] $link_y 0.4
+            } else {
+                set target [dict get $tracks $top_net]
+                set preferred [tcl::mathfunc::max {*}[dict get $span $top_net]]
+                set feed [expr {min(max($preferred, $contact_left + 0.3), $contact_right - 0.3)}]
+                vwire m4 $feed [expr {$target - 0.17}] [expr {$contact_bottom + 0.3}] 0.4
+                via3 $feed $target
+                dict lappend span $top_net $feed
+            }
+
+            set target [dict get $tracks $bottom_net]
+            set feed [clear_x [expr {$left + $plate_width - 0.5}] [expr {$left + 0.4}] \
+                [expr {$left + $plate_width - 0.4}] $target]
+            rect m3 [expr {$feed - 0.19}] [expr {$cap_y - 0.5}] [expr {$feed + 0.19}] [expr {$cap_y + 0.1}]
+            via2 $feed [expr {$cap_y - 0.3}] v
+            vwire m2 $feed $target [expr {$cap_y - 0.3}] 0.26
+            via2 $feed $target v
+            lappend risers [list $feed [expr {$cap_y - 0.3}]]
+            dict lappend span $bottom_net $feed
         }
-        vwire m1 $link_x $low $high 0.3
-        rect rm1 [expr {$link_x - 0.15}] [expr {$low + 0.3}] [expr {$link_x + 0.15}] [expr {$high - 0.3}]
-        dict lappend span top_dummy $link_x
+        set upper_bottom $cap_y
+        foreach {name site} $capacitor_sites {
+            lassign [dict get $switch $name] type w l
+            set upper_bottom [expr {max($upper_bottom, $cap_y + $l + 0.4)}]
+        }
     }
+
     dict for {net xs} $span {
         set target [dict get $tracks $net]
         if {$net in $through} {
@@ -799,22 +1086,16 @@ foreach row $switch_rows nets $row_nets {
             dict set net_track $net [list [tcl::mathfunc::min {*}$xs] $target]
         }
     }
-    set y [expr {$track_y + 0.8}]
+    set y [expr {$r == $top_row ? $upper_bottom + 1.5 : $channel_top}]
 }
-set switch_top $y
 dict for {net ys} $through_rows {
     vwire m2 [dict get $through_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.26
 }
+vwire m2 $strap_vss [tcl::mathfunc::min {*}$all_rails] [tcl::mathfunc::max {*}$all_rails] 0.4
+vwire m2 $strap_vdda [tcl::mathfunc::min {*}$all_rails] [tcl::mathfunc::max {*}$all_rails] 0.4
 foreach net $switch_ports {
-    if {[dict exists $net_track $net]} {
-        lassign [dict get $net_track $net] tap_x track_y
-        pin $net m3 [expr {$tap_x - 0.1}] $track_y
-    } else {
-        # A port the switch does not use still gets its labelled stub
-        set stub_y [expr {$switch_top + 0.5}]
-        hwire m3 $switch_left [expr {$switch_left + 1.0}] $stub_y 0.3
-        pin $net m3 [expr {$switch_left + 0.5}] $stub_y
-    }
+    lassign [dict get $net_track $net] tap_x track_y
+    pin $net m3 [expr {$tap_x - 0.1}] $track_y
 }
 
 # Top-plate exit from the array down to the switch
