@@ -652,9 +652,9 @@ set switch_rows {
     {xheld_pr xheld_po xheld_nr xheld_no xorb_n xorb_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p xplate1_n xplate1_p xplate2_n xplate2_p}
     {xdecode_pk xdecode_ps xdecode_ns xdecode_nc xdecode_nk xdecode_nb xdecode_pb xdecode_pa xdecode_pc xdecode_na xclk_n xclk_p xarm_n xarm_p}
     {xrail_inv_n xrail_inv_p xrail_b_nj xrail_b_nr xrail_b_pj xrail_b_pr xready_nd xready_no xready_po xready_pd xdelay4_p xdelay4_n xdelay3_p xdelay3_n xdelay2_p xdelay2_n xdelay1_p xdelay1_n}
-    {xjoin_pp xrail_p xrail_n xpass_off xcharge xpass xpass_cas xpass_on xlift xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
+    {xjoin_pp xpass_cas xpass_on xlift xpass_off xcharge xpass xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
     {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xlift_nj xlift_ng xlift_pj xlift_pg xground_nl xground_nj xground_ng xground_pl xground_pj xground_pg}
-    {xsense_n xsense_p xon_n xon_p xrelease_no xrelease_ns xrelease_po xrelease_ps xground xpull xlate_b_n xlate_b_p xlate_n xlate_p}
+    {xsense_n xsense_p xon_n xon_p xrelease_no xrelease_ns xrelease_po xrelease_ps xground xpull xlate_b_n xlate_b_p xlate_n xlate_p xrail_p xrail_n}
 }
 set lower_rows 4
 set switch_ports {vin clk samp arm_open arm_close held}
@@ -664,10 +664,10 @@ set isolated {{xpass_cas xpass_on xlift} {xpull_cas} {xjoin_p xjoin_n xswitch_n}
 
 # Capacitors over the top channel, left to right, each from above the device named or
 # against the array
-set capacitor_sites {xcboot xpass_off xckick xpass_cas xcompensate array}
+set capacitor_sites {xckick xpass_cas xcboot xpass_off xcompensate array}
 
 # Tracks on the far side of the top channel from the top-plate bar, in this order
-set far_tracks {vin boost pass_gate cap_top gate_p cap_bottom}
+set far_tracks {vin gate_p cap_bottom pass_gate boost cap_top}
 
 set switch [dict create]
 set capacitors {}
@@ -796,17 +796,17 @@ foreach row $switch_rows {
 }
 set switch_right [expr {$top_exit - 1.5}]
 set switch_left [expr {$switch_right - $switch_width}]
-set upper_right -1.5
+set upper_right -1.5 ;# rows left of the array end here
 set strap_vss [expr {$switch_left - 1.0}]
 set strap_vdda [expr {$switch_left - 1.7}]
 set rail_start [expr {$switch_left - 2.0}]
 foreach net $through {
-    dict set through_x $net [expr {$switch_left - 2.6 - 0.7 * [dict get $through_slot $net]}]
+    dict set through_x $net [expr {$switch_left - 2.6 - 0.55 * [dict get $through_slot $net]}]
 }
 
 # A column on its rail's net, where the ring carries another body, reaches the rail
 # through a track of its own
-proc rail_columns {name} {
+proc rail_track {name} {
     global switch
     lassign [dict get $switch $name] type w l nf drain gate source body
     set rail [expr {[string match n* $type] ? "vss" : "vdda"}]
@@ -829,8 +829,7 @@ proc channel_tracks {nets rails} {
     return $order
 }
 
-# Row heights, and the top channel clear of the array's bottom row so that the link from
-# the compensation capacitor to the exit passes under it
+# Row heights
 set heights {}
 foreach row $switch_rows nets $row_nets {
     set tallest 0
@@ -839,13 +838,15 @@ foreach row $switch_rows nets $row_nets {
         lassign [dict get $switch $name] type w l nf
         set lift [expr {[string match n* $type] ? 0 : 1.2}]
         set tallest [expr {max($tallest, $lift + [device_height [list $type $w $l $nf]])}]
-        set rail [rail_columns $name]
+        set rail [rail_track $name]
         if {$rail ne "" && $rail ni $rails} { lappend rails $rail }
     }
     set count [llength [channel_tracks $nets $rails]]
     lappend heights [expr {$tallest + 1.3 + 0.7 * $count + ("top" in $nets ? 0.2 : 0) + 0.8}]
 }
-set lower_top -2.0
+# The top channel ends 1.8 um under the array, so that the compensation capacitor's link
+# to the exit passes below the array's bottom row
+set lower_top -1.8
 set y $lower_top
 foreach height [lrange $heights 0 $top_row] {
     set y [expr {$y - $height}]
@@ -870,6 +871,29 @@ proc clear_x {preferred low high target} {
     error "no clear feed between $low and $high"
 }
 
+# What a track of the top channel reaches so far
+proc track_ends {net} {
+    global span through through_x
+    set xs [expr {[dict exists $span $net] ? [dict get $span $net] : {}}]
+    if {$net in $through} {
+        lappend xs [dict get $through_x $net]
+    }
+    return $xs
+}
+
+# The point of low to high nearest to any of xs
+proc nearest {xs low high} {
+    set best ""
+    foreach x $xs {
+        set point [expr {min(max($x, $low), $high)}]
+        if {$best eq "" || abs($point - $x) < $distance} {
+            set best $point
+            set distance [expr {abs($point - $x)}]
+        }
+    }
+    return $best
+}
+
 set generated_caps [dict create]
 set switch_rails {}
 set all_rails {}
@@ -890,9 +914,9 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
         set vss_end $right
         set vdda_end $right
     } elseif {$r == 0} {
-        # The bottom row's rails stop short of the bank's first rails, which reach over to
-        # the joins, and take their supplies from the straps on the left
-        set vss_end [expr {$switch_right - 0.5}]
+        # The bottom row's rails stop short of the bank's first rails and held, which reach
+        # over to the joins, and take their supplies from the straps on the left
+        set vss_end [expr {$switch_right - 0.8}]
         set vdda_end $vss_end
     } else {
         set vss_end [expr {$switch_right + 0.8}]
@@ -928,7 +952,7 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
                 lappend taps [list $net column $device $i]
             }
         }
-        if {[rail_columns $name] ne ""} {
+        if {[rail_track $name] ne ""} {
             lappend rails $rail
             lappend taps [list $rail riser [expr {$right + 0.95}] $rail_y]
             via2 [expr {$right + 0.95}] $rail_y v
@@ -998,8 +1022,7 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
     set channel_top [expr {$track_y + 0.8}]
 
     if {$r == $top_row} {
-        # CAPACITORS
-        # Each stands 0.6 um above the channel. The top plate feeds down on metal 4 to its
+        # Capacitors, 0.6 um above the channel. The top plate feeds down on metal 4 to its
         # track, the bottom plate on metal 2 from a metal 3 tab under its edge. The
         # compensation capacitor's top plate runs over to the exit instead.
         set cap_y [expr {$channel_top + 0.6}]
@@ -1010,6 +1033,9 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
             set plate_height [expr {$l + 0.4}]
             if {$site eq "array"} {
                 set left [expr {-1.5 - $plate_width}]
+                if {$left < $left_limit} {
+                    error "$name overlaps the capacitor on its left"
+                }
             } else {
                 set left [expr {max($origin + [dict get $places $site], $left_limit)}]
             }
@@ -1020,6 +1046,7 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
                 load $cell -force
                 box values 0 0 0 0
                 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+                # The bottom plate stays on metal 3 without the generator's metal 4 strip
                 box [grid [expr {$w / 2.0 + 0.2}]]um [grid [expr {-$l / 2.0 - 0.3}]]um \
                     [grid [expr {$w / 2.0 + 1.0}]]um [grid [expr {$l / 2.0 + 0.3}]]um
                 erase via3
@@ -1040,16 +1067,17 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
                 hwire m4 [expr {$contact_left + 0.2}] [expr {$top_exit + 0.4}] $link_y 0.4
             } else {
                 set target [dict get $tracks $top_net]
-                set preferred [tcl::mathfunc::max {*}[dict get $span $top_net]]
-                set feed [expr {min(max($preferred, $contact_left + 0.3), $contact_right - 0.3)}]
+                set feed [nearest [track_ends $top_net] [expr {$contact_left + 0.3}] \
+                    [expr {$contact_right - 0.3}]]
                 vwire m4 $feed [expr {$target - 0.17}] [expr {$contact_bottom + 0.3}] 0.4
                 via3 $feed $target
                 dict lappend span $top_net $feed
             }
 
             set target [dict get $tracks $bottom_net]
-            set feed [clear_x [expr {$left + $plate_width - 0.5}] [expr {$left + 0.4}] \
-                [expr {$left + $plate_width - 0.4}] $target]
+            set low [expr {$left + 0.4}]
+            set high [expr {$left + $plate_width - 0.4}]
+            set feed [clear_x [nearest [track_ends $bottom_net] $low $high] $low $high $target]
             rect m3 [expr {$feed - 0.19}] [expr {$cap_y - 0.5}] [expr {$feed + 0.19}] [expr {$cap_y + 0.1}]
             via2 $feed [expr {$cap_y - 0.3}] v
             vwire m2 $feed $target [expr {$cap_y - 0.3}] 0.26
@@ -1120,7 +1148,7 @@ vwire m2 $join_vdda [tcl::mathfunc::min {*}$vdda_ys] [tcl::mathfunc::max {*}$vdd
 via2 $join_vss [dict get $rail_n 0]
 via2 $join_vdda [dict get $rail_p 0]
 lassign [dict get $net_track held] held_tap held_track
-set join_held [expr {$switch_right + 2.0}]
+set join_held [expr {$switch_right - 0.1}]
 hwire m3 $held_tap $join_held $held_track 0.3
 via2 $join_held $held_track
 vwire m2 $join_held $held_track $held_y 0.26
