@@ -593,16 +593,26 @@ set switch_devices {
     xgate_p_n      nfet_01v8     3    0.15 1 gate_p         gate_n         vss            vss
     xgate_p_p      pfet_01v8     8    0.15 2 gate_p         gate_n         vdda           vdda
     xcboot         cap_mim_m3_1  16   16   1 cap_top        cap_bottom
-    xckick         cap_mim_m3_1  4    4    1 pass_gate      gate_p
+    xckick         cap_mim_m3_1  3.5  3.5  1 pass_gate      kick
     xcharge        pfet_01v8     2    0.15 1 cap_top        boost          vdda           cap_top
     xpass          pfet_01v8     6    0.15 2 boost          pass_gate      cap_top        cap_top
     xpass_off      pfet_01v8     1    0.15 1 pass_gate      boost          cap_top        cap_top
-    xpass_cas      nfet_01v8_lvt 1    0.15 1 pass_gate      vdda           pass_mid       cap_bottom
-    xpass_on       nfet_01v8_lvt 1    0.15 1 pass_mid       gate_n         cap_bottom     cap_bottom
+    xpass_cas      nfet_01v8_lvt 3    0.15 1 pass_gate      vdda           pass_mid       cap_bottom
+    xpass_on       nfet_01v8_lvt 3    0.15 1 pass_mid       gate_n         cap_bottom     cap_bottom
+    xclamp         nfet_01v8_lvt 6    0.15 2 cap_bottom     pass_gate      boost          cap_bottom
     xlift          nfet_01v8_lvt 4    0.15 1 vin            lift           cap_bottom     cap_bottom
     xground        nfet_01v8     4    0.15 1 cap_bottom     ground         vss            vss
     xpull_cas      nfet_01v8_lvt 8    0.15 2 boost          vdda           pull_mid       pull_mid
-    xpull          nfet_01v8     4    0.15 1 pull_mid       gate_p         vss            vss
+    xpull          nfet_01v8     4    0.15 1 pull_mid       pull           vss            vss
+    xpull_hold     nfet_01v8     1    0.15 1 pull_mid       gate_p         vss            vss
+    xpull_ng       nfet_01v8     0.42 0.5  1 pull           gate_n         vss            vss
+    xpull_nr       nfet_01v8     0.42 0.5  1 pull           release        vss            vss
+    xpull_pr       pfet_01v8     6    0.15 2 pull_p1        release        vdda           vdda
+    xpull_pg       pfet_01v8     6    0.15 2 pull           gate_n         pull_p1        vdda
+    xkick_ng       nfet_01v8     1    0.15 1 kick           gate_n         vss            vss
+    xkick_na       nfet_01v8     0.42 2    1 kick           arm_close      vss            vss
+    xkick_pa       pfet_01v8     8    0.15 2 kick_p1        arm_close      vdda           vdda
+    xkick_pg       pfet_01v8     8    0.15 2 kick           gate_n         kick_p1        vdda
     xlift_nj       nfet_01v8     1    0.15 1 lift           join_b         vss            vss
     xlift_ng       nfet_01v8     1    0.15 1 lift           gate_p         vss            vss
     xlift_pj       pfet_01v8     4    0.15 1 lift_p1        join_b         vdda           vdda
@@ -647,27 +657,28 @@ set switch_devices {
     xrail_inv_p    pfet_01v8     6    0.15 2 rail           rail_b         vdda           vdda
 }
 
-# Rows from the bottom. The first four stand below the array, the last two left of it.
+# Rows from the bottom. The first four stand below the array and the rest left of it, the
+# first of those beside the capacitors.
 set switch_rows {
     {xheld_pr xheld_po xheld_nr xheld_no xorb_n xorb_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p xplate1_n xplate1_p xplate2_n xplate2_p}
     {xdecode_pk xdecode_ps xdecode_ns xdecode_nc xdecode_nk xdecode_nb xdecode_pb xdecode_pa xdecode_pc xdecode_na xclk_n xclk_p xarm_n xarm_p}
     {xrail_inv_n xrail_inv_p xrail_b_nj xrail_b_nr xrail_b_pj xrail_b_pr xready_nd xready_no xready_po xready_pd xdelay4_p xdelay4_n xdelay3_p xdelay3_n xdelay2_p xdelay2_n xdelay1_p xdelay1_n}
-    {xjoin_pp xpass_cas xpass_on xlift xpass_off xcharge xpass xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
+    {xjoin_pp xrail_p xrail_n xpass_off xcharge xpass xclamp xpass_cas xpass_on xlift xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
+    {xground xpull_hold xkick_na xkick_ng xkick_pa xkick_pg}
     {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xlift_nj xlift_ng xlift_pj xlift_pg xground_nl xground_nj xground_ng xground_pl xground_pj xground_pg}
-    {xsense_n xsense_p xon_n xon_p xrelease_no xrelease_ns xrelease_po xrelease_ps xground xpull xlate_b_n xlate_b_p xlate_n xlate_p xrail_p xrail_n}
+    {xsense_n xsense_p xon_n xon_p xrelease_no xrelease_ns xrelease_po xrelease_ps xpull xpull_ng xpull_nr xpull_pr xpull_pg xlate_b_n xlate_b_p xlate_n xlate_p}
 }
 set lower_rows 4
 set switch_ports {vin clk samp arm_open arm_close held}
 
 # Devices in p-wells of their own
-set isolated {{xpass_cas xpass_on xlift} {xpull_cas} {xjoin_p xjoin_n xswitch_n}}
+set isolated {{xclamp xpass_cas xpass_on xlift} {xpull_cas} {xjoin_p xjoin_n xswitch_n}}
 
-# Capacitors over the top channel, left to right, each from above the device named or
-# against the array
-set capacitor_sites {xckick xpass_cas xcboot xpass_off xcompensate array}
+# Capacitors over the top channel, left to right, packed against the array
+set capacitor_order {xckick xcboot xcompensate}
 
 # Tracks on the far side of the top channel from the top-plate bar, in this order
-set far_tracks {vin gate_p cap_bottom pass_gate boost cap_top}
+set far_tracks {vin cap_bottom pass_gate boost cap_top}
 
 set switch [dict create]
 set capacitors {}
@@ -680,6 +691,19 @@ foreach line [split $switch_devices \n] {
     }
 }
 set top_row [expr {$lower_rows - 1}]
+set band_row $lower_rows
+
+# Plate edges 1.5 um apart, and the rails of the row beside them 1.2 um short of the first
+# (capm.11)
+set upper_right -1.5 ;# rows left of the array end here
+set edge $upper_right
+foreach name [lreverse $capacitor_order] {
+    lassign [dict get $switch $name] type w
+    set edge [expr {$edge - $w - 1.86}]
+    dict set plate_left $name $edge
+    set edge [expr {$edge - 1.5}]
+}
+set band_right [expr {$edge + 1.5 - 1.2}]
 
 proc pwell_of {name} {
     global isolated
@@ -741,17 +765,34 @@ proc row_places {row} {
     return [list $places $wells $right]
 }
 
-# Channel nets of each row, the top row's capacitors included
-set row_nets {}
-foreach row $switch_rows {
-    set names $row
-    if {[llength $row_nets] == $top_row} {
-        lappend names {*}$capacitors
-    }
+proc device_nets {names} {
+    global switch
     set nets {}
     foreach name $names {
         foreach net [lrange [dict get $switch $name] 4 end] {
             if {$net ni {vss vdda} && $net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+# A bottom plate whose net the row beside the capacitors carries is fed from there, every
+# other plate from the top channel
+set band_nets [device_nets [lindex $switch_rows $band_row]]
+set cap_nets {}
+foreach name $capacitor_order {
+    lassign [dict get $switch $name] type w l nf top_net bottom_net
+    lappend cap_nets $top_net
+    if {$bottom_net ni $band_nets} { lappend cap_nets $bottom_net }
+}
+
+# Channel nets of each row, the top row's capacitors included
+set row_nets {}
+foreach row $switch_rows {
+    set nets [device_nets $row]
+    if {[llength $row_nets] == $top_row} {
+        foreach net $cap_nets {
+            if {$net ni $nets} { lappend nets $net }
         }
     }
     lappend row_nets $nets
@@ -787,16 +828,25 @@ dict for {net span} $through_span {
     lappend through $net
 }
 
-set switch_width 0
-set row_plan {}
-foreach row $switch_rows {
-    set plan [row_places $row]
-    lappend row_plan $plan
-    set switch_width [expr {max($switch_width, [lindex $plan 2] + 1.9)}]
-}
+# The left edge, from the row that reaches furthest. The top row ends at the exit, the
+# others start here.
 set switch_right [expr {$top_exit - 1.5}]
-set switch_left [expr {$switch_right - $switch_width}]
-set upper_right -1.5 ;# rows left of the array end here
+set switch_left 0
+set row_plan {}
+for {set r 0} {$r < [llength $switch_rows]} {incr r} {
+    set plan [row_places [lindex $switch_rows $r]]
+    lappend row_plan $plan
+    if {$r < $top_row} {
+        set limit [expr {$switch_right - 1.9}]
+    } elseif {$r == $top_row} {
+        set limit [expr {$switch_right - 1.0}]
+    } elseif {$r == $band_row} {
+        set limit [expr {$band_right - 0.8}]
+    } else {
+        set limit [expr {$upper_right - 0.8}]
+    }
+    set switch_left [expr {min($switch_left, $limit - [lindex $plan 2])}]
+}
 set strap_vss [expr {$switch_left - 1.0}]
 set strap_vdda [expr {$switch_left - 1.7}]
 set rail_start [expr {$switch_left - 2.0}]
@@ -804,23 +854,11 @@ foreach net $through {
     dict set through_x $net [expr {$switch_left - 2.6 - 0.55 * [dict get $through_slot $net]}]
 }
 
-# A column on its rail's net, where the ring carries another body, reaches the rail
-# through a track of its own
-proc rail_track {name} {
-    global switch
-    lassign [dict get $switch $name] type w l nf drain gate source body
-    set rail [expr {[string match n* $type] ? "vss" : "vdda"}]
-    if {$body eq $rail || $rail ni [column_nets $name]} {
-        return ""
-    }
-    return $rail
-}
-
-proc channel_tracks {nets rails} {
+proc channel_tracks {nets} {
     global far_tracks
     set order {}
     if {"top" in $nets} { lappend order top }
-    foreach net [concat $nets $rails] {
+    foreach net $nets {
         if {$net ne "top" && $net ni $far_tracks && $net ni $order} { lappend order $net }
     }
     foreach net $far_tracks {
@@ -833,15 +871,12 @@ proc channel_tracks {nets rails} {
 set heights {}
 foreach row $switch_rows nets $row_nets {
     set tallest 0
-    set rails {}
     foreach name $row {
         lassign [dict get $switch $name] type w l nf
         set lift [expr {[string match n* $type] ? 0 : 1.2}]
         set tallest [expr {max($tallest, $lift + [device_height [list $type $w $l $nf]])}]
-        set rail [rail_track $name]
-        if {$rail ne "" && $rail ni $rails} { lappend rails $rail }
     }
-    set count [llength [channel_tracks $nets $rails]]
+    set count [llength [channel_tracks $nets]]
     lappend heights [expr {$tallest + 1.3 + 0.7 * $count + ("top" in $nets ? 0.2 : 0) + 0.8}]
 }
 # The top channel ends 1.8 um under the array, so that the compensation capacitor's link
@@ -907,12 +942,8 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
         set origin $switch_left
     }
     if {$r > $top_row} {
-        set right [expr {$origin + $width + 0.8}]
-        if {$right > $upper_right} {
-            error "switch row $r reaches x = $right, into the array"
-        }
-        set vss_end $right
-        set vdda_end $right
+        set vss_end [expr {$origin + $width + 0.8}]
+        set vdda_end $vss_end
     } elseif {$r == 0} {
         # The bottom row's rails stop short of the bank's first rails and held, which reach
         # over to the joins, and take their supplies from the straps on the left
@@ -923,7 +954,6 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
         set vdda_end [expr {$switch_right + 1.5}]
     }
     set taps {}
-    set rails {}
     set row_top $y
     set device_tops {}
     foreach name $row {
@@ -948,14 +978,17 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
             set net [expr {$i % 2 == 0 ? $even : $odd}]
             if {$net eq $body} {
                 column $device $i
+            } elseif {$net eq $rail} {
+                # The ring carries another body, so the column climbs to metal 3 and drops
+                # onto its rail over the device
+                set column_x [column_x $device $i]
+                set top_via [expr {[dict get $device middle] + [dict get $device finger] / 2.0 - 0.16}]
+                via1 $column_x $top_via
+                via2 $column_x $top_via v
+                vwire m3 $column_x $rail_y $top_via 0.3
             } else {
                 lappend taps [list $net column $device $i]
             }
-        }
-        if {[rail_track $name] ne ""} {
-            lappend rails $rail
-            lappend taps [list $rail riser [expr {$right + 0.95}] $rail_y]
-            via2 [expr {$right + 0.95}] $rail_y v
         }
         set fingers {}
         for {set j 0} {$j < $nf} {incr j} { lappend fingers $j }
@@ -993,7 +1026,7 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
     # Channel tracks, the top-plate bar first
     set track_y [expr {$row_top + 1.3}]
     set tracks {}
-    foreach net [channel_tracks $nets [lsort -unique $rails]] {
+    foreach net [channel_tracks $nets] {
         dict set tracks $net $track_y
         set track_y [expr {$track_y + ($net eq "top" ? 0.9 : 0.7)}]
     }
@@ -1026,20 +1059,12 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
         # track, the bottom plate on metal 2 from a metal 3 tab under its edge. The
         # compensation capacitor's top plate runs over to the exit instead.
         set cap_y [expr {$channel_top + 0.6}]
-        set left_limit -1e9
-        foreach {name site} $capacitor_sites {
+        set upper_bottom $cap_y
+        foreach name $capacitor_order {
             lassign [dict get $switch $name] type w l nf top_net bottom_net
             set plate_width [expr {$w + 1.86}]
-            set plate_height [expr {$l + 0.4}]
-            if {$site eq "array"} {
-                set left [expr {-1.5 - $plate_width}]
-                if {$left < $left_limit} {
-                    error "$name overlaps the capacitor on its left"
-                }
-            } else {
-                set left [expr {max($origin + [dict get $places $site], $left_limit)}]
-            }
-            set left_limit [expr {$left + $plate_width + 1.5}]
+            set left [dict get $plate_left $name]
+            set upper_bottom [expr {max($upper_bottom, $cap_y + $l + 0.4)}]
             set key [list $w $l]
             if {![dict exists $generated_caps $key]} {
                 set cell [string map {. p} [format mim_%gx%g $w $l]]
@@ -1074,6 +1099,7 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
                 dict lappend span $top_net $feed
             }
 
+            if {$bottom_net in $band_nets} continue
             set target [dict get $tracks $bottom_net]
             set low [expr {$left + 0.4}]
             set high [expr {$left + $plate_width - 0.4}]
@@ -1085,10 +1111,16 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
             lappend risers [list $feed [expr {$cap_y - 0.3}]]
             dict lappend span $bottom_net $feed
         }
-        set upper_bottom $cap_y
-        foreach {name site} $capacitor_sites {
-            lassign [dict get $switch $name] type w l
-            set upper_bottom [expr {max($upper_bottom, $cap_y + $l + 0.4)}]
+    }
+
+    if {$r == $band_row} {
+        # Bottom plates fed from this row rise on metal 3 to their tracks
+        foreach name $capacitor_order {
+            lassign [dict get $switch $name] type w l nf top_net bottom_net
+            if {$bottom_net ni $band_nets} continue
+            set feed [expr {[dict get $plate_left $name] + 0.5}]
+            vwire m3 $feed [expr {$cap_y + $l + 0.3}] [dict get $tracks $bottom_net] 0.3
+            dict lappend span $bottom_net $feed
         }
     }
 
@@ -1114,7 +1146,13 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
             dict set net_track $net [list [tcl::mathfunc::min {*}$xs] $target]
         }
     }
-    set y [expr {$r == $top_row ? $upper_bottom + 1.5 : $channel_top}]
+    if {$r == $top_row} {
+        set y $cap_y
+    } elseif {$r == $band_row} {
+        set y [expr {max($channel_top, $upper_bottom + 1.5)}]
+    } else {
+        set y $channel_top
+    }
 }
 dict for {net ys} $through_rows {
     vwire m2 [dict get $through_x $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.26
