@@ -527,9 +527,9 @@ vwire m3 $decap_gate [expr {$bank_bottom + 0.5}] [expr {max($decap_top, [dict ge
 # climbs on metal 2 into the channel above its row, where every net has a metal 3 track,
 # and nets used in more than one row pass between channels on metal 2 left of the rows.
 # The lower rows stack down from just under the array. The top one ends at the top-plate
-# exit and holds the switch and the bootstrap, whose capacitors stand over its channel.
-# The upper rows sit above the capacitors, left of the array. The top plate is a metal 4
-# bar at the foot of the top channel.
+# exit and holds the switch and the bootstrap, whose capacitors stand over its channel
+# against the array. The upper rows sit left of the array, the first beside the
+# capacitors. The top plate is a metal 4 bar at the foot of the top channel.
 
 # Isolated p-wells: the kit's deep n-well with its n-well and n-tap ring, which metal 1
 # ties to the vdda rail on its left side. Neighbouring p-wells share one deep n-well and
@@ -681,14 +681,10 @@ set capacitor_order {xckick xcboot xcompensate}
 set far_tracks {vin cap_bottom pass_gate boost cap_top}
 
 set switch [dict create]
-set capacitors {}
 foreach line [split $switch_devices \n] {
     if {[llength $line] == 0} continue
     set terminals [lassign $line name type w l nf]
     dict set switch $name [list $type $w $l $nf {*}$terminals]
-    if {$type eq "cap_mim_m3_1"} {
-        lappend capacitors $name
-    }
 }
 set top_row [expr {$lower_rows - 1}]
 set band_row $lower_rows
