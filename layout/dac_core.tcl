@@ -552,15 +552,15 @@ proc isolated_well {left bottom right top vdda_y strips} {
 set switch_devices {
     xswitch_n      nfet_01v8_lvt 24   0.15 4 top            boost          vin            body_n
     xswitch_p      pfet_01v8_lvt 8    0.35 2 top            gate_p_late    vin            body_p
-    xcompensate    cap_mim_m3_1  2.6  2.6  1 top            gate_p_late
+    xcompensate    cap_mim_m3_1  2.4  2.4  1 top            gate_p_late
     xlate_b_n      nfet_01v8     1    0.15 1 gate_p_late_b  gate_p         vss            vss
     xlate_b_p      pfet_01v8     2    0.15 1 gate_p_late_b  gate_p         vdda           vdda
     xlate_n        nfet_01v8     1    0.15 1 gate_p_late    gate_p_late_b  vss            vss
     xlate_p        pfet_01v8     3    0.15 1 gate_p_late    gate_p_late_b  vdda           vdda
-    xjoin_n        nfet_01v8_lvt 2    0.15 1 body_n         join           vin            body_n
+    xjoin_n        nfet_01v8_lvt 6    0.15 2 body_n         join           vin            body_n
     xjoin_p        nfet_01v8_lvt 2    0.15 1 body_p         join           vin            body_n
     xjoin_pp       pfet_01v8_lvt 2    0.35 1 body_p         join_b         vin            body_p
-    xrail_n        nfet_01v8     4    0.15 2 body_n         rail           vss            vss
+    xrail_n        nfet_01v8     0.42 0.3  1 body_n         rail           vss            vss
     xrail_p        pfet_01v8     4    0.15 2 body_p         rail_b         vdda           vdda
     xclk_n         nfet_01v8     3    0.15 1 clk_b          clk            vss            vss
     xclk_p         pfet_01v8     6    0.15 2 clk_b          clk            vdda           vdda
@@ -594,25 +594,26 @@ set switch_devices {
     xgate_p_p      pfet_01v8     8    0.15 2 gate_p         gate_n         vdda           vdda
     xcboot         cap_mim_m3_1  16   16   1 cap_top        cap_bottom
     xckick         cap_mim_m3_1  3.5  3.5  1 pass_gate      kick
-    xcharge        pfet_01v8     2    0.15 1 cap_top        boost          vdda           cap_top
+    xcompensate_boost cap_mim_m3_1  2    2    1 boost          gate_n
+    xcharge        pfet_01v8     3    0.15 1 cap_top        boost          vdda           cap_top
     xpass          pfet_01v8     6    0.15 2 boost          pass_gate      cap_top        cap_top
-    xpass_off      pfet_01v8     1    0.15 1 pass_gate      boost          cap_top        cap_top
+    xpass_off      pfet_01v8     2    0.15 1 pass_gate      boost          cap_top        cap_top
     xpass_cas      nfet_01v8_lvt 3    0.15 1 pass_gate      vdda           pass_mid       cap_bottom
     xpass_on       nfet_01v8_lvt 3    0.15 1 pass_mid       gate_n         cap_bottom     cap_bottom
     xclamp         nfet_01v8_lvt 6    0.15 2 cap_bottom     pass_gate      boost          cap_bottom
     xlift          nfet_01v8_lvt 4    0.15 1 vin            lift           cap_bottom     cap_bottom
-    xground        nfet_01v8     4    0.15 1 cap_bottom     ground         vss            vss
+    xground        nfet_01v8     12   0.15 3 cap_bottom     ground         vss            vss
     xpull_cas      nfet_01v8_lvt 8    0.15 2 boost          vdda           pull_mid       pull_mid
     xpull          nfet_01v8     4    0.15 1 pull_mid       pull           vss            vss
-    xpull_hold     nfet_01v8     1    0.15 1 pull_mid       gate_p         vss            vss
+    xpull_hold     nfet_01v8     2    0.15 1 pull_mid       gate_p_late    vss            vss
     xpull_ng       nfet_01v8     0.42 0.5  1 pull           gate_n         vss            vss
-    xpull_nr       nfet_01v8     0.42 0.5  1 pull           release        vss            vss
-    xpull_pr       pfet_01v8     6    0.15 2 pull_p1        release        vdda           vdda
+    xpull_nr       nfet_01v8     0.42 0.5  1 pull           held_late      vss            vss
+    xpull_pr       pfet_01v8     6    0.15 2 pull_p1        held_late      vdda           vdda
     xpull_pg       pfet_01v8     6    0.15 2 pull           gate_n         pull_p1        vdda
-    xkick_ng       nfet_01v8     1    0.15 1 kick           gate_n         vss            vss
-    xkick_na       nfet_01v8     0.42 2    1 kick           arm_close      vss            vss
-    xkick_pa       pfet_01v8     8    0.15 2 kick_p1        arm_close      vdda           vdda
-    xkick_pg       pfet_01v8     8    0.15 2 kick           gate_n         kick_p1        vdda
+    xkick_ng       nfet_01v8     0.42 0.5  1 kick           gate_n         kick_n1        vss
+    xkick_nj       nfet_01v8     0.42 0.5  1 kick_n1        join           vss            vss
+    xkick_pg       pfet_01v8     8    0.15 2 kick           gate_n         vdda           vdda
+    xkick_pj       pfet_01v8     8    0.15 2 kick           join           vdda           vdda
     xlift_nj       nfet_01v8     1    0.15 1 lift           join_b         vss            vss
     xlift_ng       nfet_01v8     1    0.15 1 lift           gate_p         vss            vss
     xlift_pj       pfet_01v8     4    0.15 1 lift_p1        join_b         vdda           vdda
@@ -620,9 +621,13 @@ set switch_devices {
     xground_nl     nfet_01v8     1    0.15 1 ground         lift           vss            vss
     xground_nj     nfet_01v8     2    0.15 1 ground         join           ground_n1      vss
     xground_ng     nfet_01v8     2    0.15 1 ground_n1      gate_n         vss            vss
-    xground_pl     pfet_01v8     4    0.15 1 ground_p1      lift           vdda           vdda
-    xground_pj     pfet_01v8     4    0.15 1 ground         join           ground_p1      vdda
-    xground_pg     pfet_01v8     4    0.15 1 ground         gate_n         ground_p1      vdda
+    xground_ns     nfet_01v8     2    0.15 1 ground         on_sense       ground_n2      vss
+    xground_np     nfet_01v8     2    0.15 1 ground_n2      gate_p         vss            vss
+    xground_pl     pfet_01v8     6    0.15 2 ground_p1      lift           vdda           vdda
+    xground_pj     pfet_01v8     6    0.15 2 ground_p2      join           ground_p1      vdda
+    xground_pg     pfet_01v8     6    0.15 2 ground_p2      gate_n         ground_p1      vdda
+    xground_ps     pfet_01v8     6    0.15 2 ground         on_sense       ground_p2      vdda
+    xground_pp     pfet_01v8     6    0.15 2 ground         gate_p         ground_p2      vdda
     xsense_n       nfet_01v8     0.42 1    1 off            pull_mid       vss            vss
     xsense_p       pfet_01v8     2    0.15 1 off            pull_mid       vdda           vdda
     xon_n          nfet_01v8     1    0.15 1 on_sense       off            vss            vss
@@ -663,19 +668,19 @@ set switch_rows {
     {xheld_pr xheld_po xheld_nr xheld_no xorb_n xorb_p xgate_n_no xgate_n_nh xgate_n_po xgate_n_ph xgate_p_n xgate_p_p xplate1_n xplate1_p xplate2_n xplate2_p}
     {xdecode_pk xdecode_ps xdecode_ns xdecode_nc xdecode_nk xdecode_nb xdecode_pb xdecode_pa xdecode_pc xdecode_na xclk_n xclk_p xarm_n xarm_p}
     {xrail_inv_n xrail_inv_p xrail_b_nj xrail_b_nr xrail_b_pj xrail_b_pr xready_nd xready_no xready_po xready_pd xdelay4_p xdelay4_n xdelay3_p xdelay3_n xdelay2_p xdelay2_n xdelay1_p xdelay1_n}
-    {xjoin_pp xrail_p xrail_n xpass_off xcharge xpass xclamp xpass_cas xpass_on xlift xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
-    {xground xpull_hold xkick_na xkick_ng xkick_pa xkick_pg}
-    {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xlift_nj xlift_ng xlift_pj xlift_pg xground_nl xground_nj xground_ng xground_pl xground_pj xground_pg}
+    {xjoin_pp xrail_p xrail_n xlift xpass_on xpass_cas xclamp xpass_off xcharge xpass xpull_cas xjoin_p xjoin_n xswitch_n xswitch_p}
+    {xground xpull_hold xkick_nj xkick_ng xkick_pj xkick_pg}
+    {xjoin_no xjoin_nr xjoin_po xjoin_pr xjoin_inv_n xjoin_inv_p xlift_nj xlift_ng xlift_pj xlift_pg xground_nl xground_nj xground_ng xground_ns xground_np xground_pl xground_pj xground_pg xground_ps xground_pp}
     {xsense_n xsense_p xon_n xon_p xrelease_no xrelease_ns xrelease_po xrelease_ps xpull xpull_ng xpull_nr xpull_pr xpull_pg xlate_b_n xlate_b_p xlate_n xlate_p}
 }
 set lower_rows 4
 set switch_ports {vin clk samp arm_open arm_close held}
 
 # Devices in p-wells of their own
-set isolated {{xclamp xpass_cas xpass_on xlift} {xpull_cas} {xjoin_p xjoin_n xswitch_n}}
+set isolated {{xlift xpass_on xpass_cas xclamp} {xpull_cas} {xjoin_p xjoin_n xswitch_n}}
 
 # Capacitors over the top channel, left to right, packed against the array
-set capacitor_order {xckick xcboot xcompensate}
+set capacitor_order {xckick xcboot xcompensate_boost xcompensate}
 
 # Tracks on the far side of the top channel from the top-plate bar, in this order
 set far_tracks {vin cap_bottom pass_gate boost cap_top}
@@ -772,14 +777,14 @@ proc device_nets {names} {
     return $nets
 }
 
-# A bottom plate whose net the row beside the capacitors carries is fed from there, every
-# other plate from the top channel
-set band_nets [device_nets [lindex $switch_rows $band_row]]
+# Bottom plates fed from the row beside the capacitors, the others from the top channel.
+# Each feed rises to a higher track than the one left of it.
+set band_fed {xckick xcboot}
 set cap_nets {}
 foreach name $capacitor_order {
     lassign [dict get $switch $name] type w l nf top_net bottom_net
     lappend cap_nets $top_net
-    if {$bottom_net ni $band_nets} { lappend cap_nets $bottom_net }
+    if {$name ni $band_fed} { lappend cap_nets $bottom_net }
 }
 
 # Channel nets of each row, the top row's capacitors included
@@ -1092,10 +1097,17 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
                     [expr {$contact_right - 0.3}]]
                 vwire m4 $feed [expr {$target - 0.17}] [expr {$contact_bottom + 0.3}] 0.4
                 via3 $feed $target
+                # Fill the notch between this contact and a close one on the same track
+                foreach x [track_ends $top_net] {
+                    if {abs($x - $feed) > 0.01 && abs($x - $feed) < 0.8} {
+                        rect m3 [expr {min($x, $feed) - 0.19}] [expr {$target - 0.19}] \
+                            [expr {max($x, $feed) + 0.19}] [expr {$target + 0.19}]
+                    }
+                }
                 dict lappend span $top_net $feed
             }
 
-            if {$bottom_net in $band_nets} continue
+            if {$name in $band_fed} continue
             set target [dict get $tracks $bottom_net]
             set low [expr {$left + 0.4}]
             set high [expr {$left + $plate_width - 0.4}]
@@ -1113,7 +1125,7 @@ for {set r 0} {$r < [llength $switch_rows]} {incr r} {
         # Bottom plates fed from this row rise on metal 3 to their tracks
         foreach name $capacitor_order {
             lassign [dict get $switch $name] type w l nf top_net bottom_net
-            if {$bottom_net ni $band_nets} continue
+            if {$name ni $band_fed} continue
             set feed [expr {[dict get $plate_left $name] + 0.5}]
             vwire m3 $feed [expr {$cap_y + $l + 0.3}] [dict get $tracks $bottom_net] 0.3
             dict lappend span $bottom_net $feed
