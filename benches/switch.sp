@@ -25,10 +25,10 @@ vtrim_low trim_low 0 0
 vlow low 0 0
 
 * CONTROLLER LEVELS
-* As after reset: open while cboot charges, closed on F at 5.025 ns, tracking for four
-* periods and open on F0 at 25.025 ns. 500 ohm stands for a register output. Every bottom
+* As after reset: open while cboot charges, closed on F at 5.025 ns, tracking for three
+* periods and open on F0 at 20.025 ns. 500 ohm stands for a register output. Every bottom
 * plate stays on vss.
-.param f0 = 25.025n
+.param f0 = 20.025n
 vsamp samp_src 0 pwl(0 0 {5.025n+tdel} 0 {5.025n+tdel+tedge} {vdd} {f0+tdel} {vdd} {f0+tdel+tedge} 0)
 rsamp samp_src samp 500
 varm_open arm_open_src 0 pwl(0 0 {f0-2.5n+tdel} 0 {f0-2.5n+tdel+tedge} {vdd} {f0+2.5n+tdel} {vdd} {f0+2.5n+tdel+tedge} 0)
@@ -50,7 +50,7 @@ rcn0 low cn0 500
 * TRACKING COPIES
 * The input steps by 50 mV onto its final value at 12 ns, once cboot has lifted the gate,
 * from above for 0 V and from below otherwise.
-vin000 in000_src 0 pwl(0 0.05 12n 0.05 13n 0)
+vin000 in000_src 0 pwl(0 0.05 11n 0.05 12n 0)
 rin000 in000_src in000 50
 vref000 ref000_src 0 {vref}
 rref000 ref000_src ref000_pad 10
@@ -59,7 +59,7 @@ xdac000 in000 top000 clk samp arm_open arm_close held000 cm4 cm3 cm2 cm1 cm0 cmt
 + ref000 vdda 0 dac_core
 xpre000 top000 ref000 outp000 outm000 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
-vin022 in022_src 0 pwl(0 0.175 12n 0.175 13n 0.225)
+vin022 in022_src 0 pwl(0 0.175 11n 0.175 12n 0.225)
 rin022 in022_src in022 50
 vref022 ref022_src 0 {vref}
 rref022 ref022_src ref022_pad 10
@@ -68,7 +68,7 @@ xdac022 in022 top022 clk samp arm_open arm_close held022 cm4 cm3 cm2 cm1 cm0 cmt
 + ref022 vdda 0 dac_core
 xpre022 top022 ref022 outp022 outm022 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
-vin045 in045_src 0 pwl(0 0.4 12n 0.4 13n 0.45)
+vin045 in045_src 0 pwl(0 0.4 11n 0.4 12n 0.45)
 rin045 in045_src in045 50
 vref045 ref045_src 0 {vref}
 rref045 ref045_src ref045_pad 10
@@ -77,7 +77,7 @@ xdac045 in045 top045 clk samp arm_open arm_close held045 cm4 cm3 cm2 cm1 cm0 cmt
 + ref045 vdda 0 dac_core
 xpre045 top045 ref045 outp045 outm045 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
-vin068 in068_src 0 pwl(0 0.625 12n 0.625 13n 0.675)
+vin068 in068_src 0 pwl(0 0.625 11n 0.625 12n 0.675)
 rin068 in068_src in068 50
 vref068 ref068_src 0 {vref}
 rref068 ref068_src ref068_pad 10
@@ -86,7 +86,7 @@ xdac068 in068 top068 clk samp arm_open arm_close held068 cm4 cm3 cm2 cm1 cm0 cmt
 + ref068 vdda 0 dac_core
 xpre068 top068 ref068 outp068 outm068 trim_high trim_low trim_low trim_low vdda 0 preamp ; next stage at trim 1000
 
-vin090 in090_src 0 pwl(0 0.85 12n 0.85 13n 0.9)
+vin090 in090_src 0 pwl(0 0.85 11n 0.85 12n 0.9)
 rin090 in090_src in090 50
 vref090 ref090_src 0 {vref}
 rref090 ref090_src ref090_pad 10
@@ -156,7 +156,7 @@ xrpre090 rtop090 rref090 routp090 routm090 trim_high trim_low trim_low trim_low 
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 0.5
 
-.tran 5p 29n 0 20p
+.tran 5p 24n 0 20p
 * Internal nodes carry the flat names of the extracted core (xswitch_boost).
 .save v(clk) v(held045)
 .save v(top000) v(in000) v(rtop000) v(xdac000.xswitch_boost) v(xdac000.xswitch_body_n) v(xdac000.xswitch_rail)
@@ -190,21 +190,21 @@ rdda vdda_src vdda 0.5
 
 * PEDESTAL
 * Top plate 2 ns after F0 against its value 0.1 ns before, signed
-.meas tran t_f0 when v(clk)='vdd/2' fall=1 td=24n
-.meas tran before_in000 find v(top000) at=24.925n
-.meas tran after_in000 find v(top000) at=27.025n
+.meas tran t_f0 when v(clk)='vdd/2' fall=1 td=19n
+.meas tran before_in000 find v(top000) at=19.925n
+.meas tran after_in000 find v(top000) at=22.025n
 .meas tran pedestal_mv_in000 param='(after_in000 - before_in000) * 1e3'
-.meas tran before_in022 find v(top022) at=24.925n
-.meas tran after_in022 find v(top022) at=27.025n
+.meas tran before_in022 find v(top022) at=19.925n
+.meas tran after_in022 find v(top022) at=22.025n
 .meas tran pedestal_mv_in022 param='(after_in022 - before_in022) * 1e3'
-.meas tran before_in045 find v(top045) at=24.925n
-.meas tran after_in045 find v(top045) at=27.025n
+.meas tran before_in045 find v(top045) at=19.925n
+.meas tran after_in045 find v(top045) at=22.025n
 .meas tran pedestal_mv_in045 param='(after_in045 - before_in045) * 1e3'
-.meas tran before_in068 find v(top068) at=24.925n
-.meas tran after_in068 find v(top068) at=27.025n
+.meas tran before_in068 find v(top068) at=19.925n
+.meas tran after_in068 find v(top068) at=22.025n
 .meas tran pedestal_mv_in068 param='(after_in068 - before_in068) * 1e3'
-.meas tran before_in090 find v(top090) at=24.925n
-.meas tran after_in090 find v(top090) at=27.025n
+.meas tran before_in090 find v(top090) at=19.925n
+.meas tran after_in090 find v(top090) at=22.025n
 .meas tran pedestal_mv_in090 param='(after_in090 - before_in090) * 1e3'
 * Signed value of the largest magnitude
 .meas tran pedestal_high param='max(max(max(pedestal_mv_in000, pedestal_mv_in022), max(pedestal_mv_in045, pedestal_mv_in068)), pedestal_mv_in090)'
@@ -215,16 +215,16 @@ rdda vdda_src vdda 0.5
 * The held value of a ramp, less the pedestal of the constant copy at the same level, is
 * the ramp's value at the effective sampling instant. The instant is counted from the F0
 * clock edge, with the ramp's own crossing of its level at F0 + t_level.
-.meas tran held_in000 find v(rtop000) at=27.025n
-.meas tran aperture_ps_in000 param='((held_in000 - (after_in000 - before_in000) - 0) / (-slope) + 25.025n + t_level - t_f0) * 1e12'
-.meas tran held_in022 find v(rtop022) at=27.025n
-.meas tran aperture_ps_in022 param='((held_in022 - (after_in022 - before_in022) - 0.225) / (-slope) + 25.025n + t_level - t_f0) * 1e12'
-.meas tran held_in045 find v(rtop045) at=27.025n
-.meas tran aperture_ps_in045 param='((held_in045 - (after_in045 - before_in045) - 0.45) / (-slope) + 25.025n + t_level - t_f0) * 1e12'
-.meas tran held_in068 find v(rtop068) at=27.025n
-.meas tran aperture_ps_in068 param='((held_in068 - (after_in068 - before_in068) - 0.675) / (-slope) + 25.025n + t_level - t_f0) * 1e12'
-.meas tran held_in090 find v(rtop090) at=27.025n
-.meas tran aperture_ps_in090 param='((held_in090 - (after_in090 - before_in090) - 0.9) / (-slope) + 25.025n + t_level - t_f0) * 1e12'
+.meas tran held_in000 find v(rtop000) at=22.025n
+.meas tran aperture_ps_in000 param='((held_in000 - (after_in000 - before_in000) - 0) / (-slope) + 20.025n + t_level - t_f0) * 1e12'
+.meas tran held_in022 find v(rtop022) at=22.025n
+.meas tran aperture_ps_in022 param='((held_in022 - (after_in022 - before_in022) - 0.225) / (-slope) + 20.025n + t_level - t_f0) * 1e12'
+.meas tran held_in045 find v(rtop045) at=22.025n
+.meas tran aperture_ps_in045 param='((held_in045 - (after_in045 - before_in045) - 0.45) / (-slope) + 20.025n + t_level - t_f0) * 1e12'
+.meas tran held_in068 find v(rtop068) at=22.025n
+.meas tran aperture_ps_in068 param='((held_in068 - (after_in068 - before_in068) - 0.675) / (-slope) + 20.025n + t_level - t_f0) * 1e12'
+.meas tran held_in090 find v(rtop090) at=22.025n
+.meas tran aperture_ps_in090 param='((held_in090 - (after_in090 - before_in090) - 0.9) / (-slope) + 20.025n + t_level - t_f0) * 1e12'
 .meas tran aperture_late param='max(max(max(aperture_ps_in000, aperture_ps_in022), max(aperture_ps_in045, aperture_ps_in068)), aperture_ps_in090)'
 .meas tran aperture_early param='min(min(min(aperture_ps_in000, aperture_ps_in022), min(aperture_ps_in045, aperture_ps_in068)), aperture_ps_in090)'
 .meas tran aperture_spread_ps param='aperture_late - aperture_early'
@@ -233,26 +233,26 @@ rdda vdda_src vdda 0.5
 * From the boosted gate falling through vin + vt to the rail device's gate crossing vdd/2,
 * which starts body_n on its way to vss. Until then body_n is held on vin by its join
 * device, and only coupling moves it.
-.meas tran t_off_in000 when par('v(xdac000.xswitch_boost) - v(in000)')=vt fall=1 td=24n
-.meas tran t_body_in000 when v(xdac000.xswitch_rail)='vdd/2' rise=1 td=24n
+.meas tran t_off_in000 when par('v(xdac000.xswitch_boost) - v(in000)')=vt fall=1 td=19n
+.meas tran t_body_in000 when v(xdac000.xswitch_rail)='vdd/2' rise=1 td=19n
 .meas tran body_return_ns_in000 param='(t_body_in000 - t_off_in000) * 1e9'
-.meas tran t_off_in022 when par('v(xdac022.xswitch_boost) - v(in022)')=vt fall=1 td=24n
-.meas tran t_body_in022 when v(xdac022.xswitch_rail)='vdd/2' rise=1 td=24n
+.meas tran t_off_in022 when par('v(xdac022.xswitch_boost) - v(in022)')=vt fall=1 td=19n
+.meas tran t_body_in022 when v(xdac022.xswitch_rail)='vdd/2' rise=1 td=19n
 .meas tran body_return_ns_in022 param='(t_body_in022 - t_off_in022) * 1e9'
-.meas tran t_off_in045 when par('v(xdac045.xswitch_boost) - v(in045)')=vt fall=1 td=24n
-.meas tran t_body_in045 when v(xdac045.xswitch_rail)='vdd/2' rise=1 td=24n
+.meas tran t_off_in045 when par('v(xdac045.xswitch_boost) - v(in045)')=vt fall=1 td=19n
+.meas tran t_body_in045 when v(xdac045.xswitch_rail)='vdd/2' rise=1 td=19n
 .meas tran body_return_ns_in045 param='(t_body_in045 - t_off_in045) * 1e9'
-.meas tran t_off_in068 when par('v(xdac068.xswitch_boost) - v(in068)')=vt fall=1 td=24n
-.meas tran t_body_in068 when v(xdac068.xswitch_rail)='vdd/2' rise=1 td=24n
+.meas tran t_off_in068 when par('v(xdac068.xswitch_boost) - v(in068)')=vt fall=1 td=19n
+.meas tran t_body_in068 when v(xdac068.xswitch_rail)='vdd/2' rise=1 td=19n
 .meas tran body_return_ns_in068 param='(t_body_in068 - t_off_in068) * 1e9'
-.meas tran t_off_in090 when par('v(xdac090.xswitch_boost) - v(in090)')=vt fall=1 td=24n
-.meas tran t_body_in090 when v(xdac090.xswitch_rail)='vdd/2' rise=1 td=24n
+.meas tran t_off_in090 when par('v(xdac090.xswitch_boost) - v(in090)')=vt fall=1 td=19n
+.meas tran t_body_in090 when v(xdac090.xswitch_rail)='vdd/2' rise=1 td=19n
 .meas tran body_return_ns_in090 param='(t_body_in090 - t_off_in090) * 1e9'
 .meas tran body_return_ns param='min(min(min(body_return_ns_in000, body_return_ns_in022), min(body_return_ns_in045, body_return_ns_in068)), body_return_ns_in090)'
 
 * OPENING AND HELD
 * Measured on the 0.45 V copy from F0: the boosted gate through vin + vt, and held
-.meas tran t_held when v(held045)='vdd/2' rise=1 td=24n
+.meas tran t_held when v(held045)='vdd/2' rise=1 td=19n
 .meas tran open_ns param='(t_off_in045 - t_f0) * 1e9'
 .meas tran held_ns param='(t_held - t_f0) * 1e9'
 

@@ -103,7 +103,7 @@ xpass_off pass_gate boost cap_top cap_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=
 xpass_cas pass_gate vdda pass_mid cap_bottom sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; boost up within 0.3 ns at ss_cold
 xpass_on pass_mid gate_n cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclamp cap_bottom pass_gate boost cap_bottom sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; holds boost within 0.1 V of cap_bottom against pull
-xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; lifts within 1 ns at a 0.9 V input at ss_cold
 xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; holds cboot on vss while pass_gate discharges into it
 xpull_cas boost vdda pull_mid pull_mid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low Vt and twice pull, so that pull_mid stays high while boost falls
 xpull pull_mid pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range

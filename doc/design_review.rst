@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it. Findings R1 to R8 came from the first review and C1 to C3 from a second reading of the plan. The first transistor channel was then reviewed as it ran (D1 to D7), and the change of switch and timing that followed was read once more (S1 to S5). L1 and L2 were found later, in the closing read of the channel waveforms and when the controller was routed. Severity is what the finding would cost if left alone. The fix column describes the circuit as built and says where it departs from the fix first proposed. A failing case keeps the figures of the run that showed it. Today's figures are in the README's results table.
+The channel plan was reviewed before design work by reviewers who had no part in it. Findings R1 to R8 came from the first review and C1 to C3 from a second reading of the plan. The first transistor channel was then reviewed as it ran (D1 to D7), and the change of switch and timing that followed was read once more (S1 to S5). L1 and L2 were found later, in the closing read of the channel waveforms and when the controller was routed. The plan's next work, a switch for the interleaved ADC's input band, was read once more by a reviewer who had no part in it (N1 to N5), and transistor runs made at that review added H1 to H3. Severity is what the finding would cost if left alone. The fix column describes the circuit as built and says where it departs from the fix first proposed. A failing case keeps the figures of the run that showed it. Today's figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -128,12 +128,47 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - Each body joins vin only after a four-inverter delay from the gate, and the rails and the joins never overlap. The bodies return to vss and vdda after the gate opens, and held rises only when the rails are on. The dac_step bench prints how far held trails the plate control (held_lag_ns).
      - switch_forward_bias at every corner (switch_window bench, two conversions across the full input range).
    * - L1
-     - Found in the closing read of the channel waveforms. held falls 0.28 to 0.46 ns after F6, and the gate closes one gate later, but the plates reach half of vref only 0.27 to 0.49 ns after held, through the NAND, taper, drive and output stages. So the plates fall with the switch already on. Their drive stages first kick them 0.12 to 0.16 V above vref through the output devices' overlap (top plate to 1.03 V), then their fall pulls the input pin from 0.865 V down to 0.53 to 0.60 V for about a nanosecond behind the 50 ohm source. The figures come from the channel bench's deck of the clean-clone run of 0fd56bc at tt, ss_cold and ff_hot, rerun to 80 ns with the plates, held and vin saved.
-     - open, a system margin. In the six-way interleaved ADC the input is shared, so a neighbour that samples within about a nanosecond after this channel's F6 would take the kick. The channel's own codes are unaffected, and switch_residue includes the recovery.
-     - Not fixed. Holding the gate until a replica of the driver delay, or the plates themselves, show vss would cost 0.3 to 0.5 ns of the window, and the residue at ss_cold (4.64 mV against 7 mV) leaves too little for that without a wider switch. Grounding the plates before F6, once the last decision is latched, is the other way, as the design review allowed for the closing edge.
-     - No row yet. Listed in signoff/pending as input_kick_at_closing, for a row on the input disturbance at the closing edge.
+     - Found in the closing read of the channel waveforms. held falls 0.28 to 0.46 ns after F6, and the gate closed one gate later, but the plates reach half of vref only 0.27 to 0.49 ns after held, through the NAND, taper, drive and output stages. So the plates fell with the switch already on and pulled the input pin from 0.865 V down to 0.53 to 0.60 V for about a nanosecond behind the 50 ohm source (the channel bench's deck of the clean-clone run of 0fd56bc at tt, ss_cold and ff_hot, rerun to 80 ns with the plates, held and vin saved).
+     - a system margin. In the six-way interleaved ADC the input is shared, so a neighbour that samples within about a nanosecond after this channel's F6 would take the kick.
+     - Closed. The switch gate now waits for held_late, which trails held by two inverters sized like the plate drivers' stages, so every plate is on vss before the gate conducts. The charge that the held top plate shares with the input at closing remains, and input_recovery bounds it.
+     - input_recovery (channel bench, vin 4.5 ns after each F6) and close_after_open (switch_window) at every corner.
    * - L2
      - Found when the co-simulation took its delays from the routed controller. The first controller passed cmp through an input buffer, fanout and about four gates of next-state logic, so at the slow corner dec had to reach the clk pin 1.24 ns ahead of the falling edge. latch_margin read -0.53 ns at ss_cold, every code came a cycle late (30 LSB), and the flow's setup slack was -0.81 ns.
      - misses a binding row
      - The controller forms every select and alternative value from registers a cycle ahead, and cmp reaches each capacitor-control register through one a21oi, kept whole through synthesis. The flow buffers the ports with buf_4. dec must now arrive 0.33 to 0.45 ns ahead of the edge at the slow corner. The analog circuits did not change.
      - conversion, strobe_margin and latch_margin at every corner (channel bench with sim/sar_ctrl_timing.spice, which `make ctrl-timing` writes from the routed controller), flow_setup and flow_hold (flow bench), logic_bench.
+   * - N1
+     - A gate lifted to vin + vdda while the NMOS body is still on vss puts 2.7 V from gate to body at ff_hot, about 2.1 to 2.4 V from gate to drain while the top plate still sits at the previous sample, and 2.7 V on the gates of gate_p's inverter and the join chain.
+     - the change cannot be built as written
+     - The gate closes at the logic level through xpass, from cboot while cap_bottom is still on vss. Only once the bodies have joined vin does lift take cap_bottom to vin. gate_p, the PMOS, the compensation capacitor and the body chain stay on the logic-level gate_n and its copies. Every device with a terminal on boost is referred to cap_bottom or cap_top, the boost pull-down is cascoded in a p-well of its own, and xclamp keeps boost from falling below cap_bottom while cboot returns to vss.
+     - device_stress at every corner (switch_window bench, every device with a terminal on boost and cboot, two full-range conversions).
+   * - N2
+     - In reset the controller held samp high and the switch tracked, so cboot would be charged only in hold. At power-up it holds 0 V, and the first frame after release would sample with both devices off at ss_cold.
+     - misses a binding row
+     - The controller holds samp, arm_open and arm_close low while rst_n is low, so the switch is open and cboot charges. The first rising edge after release sets arm_close, the switch closes on the falling edge after it, and F0 follows as in any frame. The trim and channel benches release reset before their first rising edge, so the frames they judge follow a hold.
+     - power_up at every corner (powerup bench, vdda ramped from 0 with rst_n low and every capacitor empty, vin = 0.3 V), logic_reset and logic_bench.
+   * - N3
+     - The body return was timed three gates after open_request, with no reference to the gate. A boosted gate falls further and later, about when body_n leaves vin, which raises Vt by 0.1 V at vin = 0.9 V and moves the turn-off by up to 60 ps across the range.
+     - misses a project budget
+     - The return waits for release, which needs the opening edge and the switch seen off. pull_mid follows boost once boost is below the cascode's gate less a threshold, and a low-threshold inverter on it sees boost under about 0.4 V, which is below vin plus the switch threshold at every input. The rail device is also weak, so the body's fall couples little into boost.
+     - body_return at every corner (switch bench, five inputs).
+   * - N4
+     - A tau spread of 0.08 ns gives 35.2 dB in the model against a 35 dB row, and a 1.5 dB check of the model on 64 transistor samples cannot see that, because 64 samples alone scatter by 0.45 dB.
+     - a project row can be missed unseen
+     - With a boosted NMOS carrying the range and a small PMOS, tau hardly moves with the input (see the README's results table). `make sine-hf` runs the transistor sine and the model on identical input samples and compares their error powers.
+     - tau_spread at every corner (switch bench), sndr_wideband (model bench), and `make sine-hf` outside CI, whose last result is in the datasheet.
+   * - H1
+     - Found by a transistor run at the review. 64 conversions of a -1 dBFS sine at 70.98 MHz on the extracted core gave 32.6 dB at tt against the model's 34.6 dB, and 27.7 dB at ss_cold against 25.9 dB. The effective sampling instant moved by about 150 ps over the range at tt and 320 ps at ss_cold, partly through the gate's turn-off at vin plus a threshold, which the model did not describe.
+     - the model's SNDR at a high input is off by about 2 dB either way
+     - The boosted gate turns off at a fixed gate-source voltage. Its pull-down is strong enough that the low inputs, which cross late in the fall's tail, cross within a few ps of the others, and cboot floats at vin during the fall, so its return to vss does not drag boost earlier at high inputs. The switch bench measures the effective instant of a falling ramp at the five levels, and the model takes it against input with tau and the pedestal.
+     - aperture_spread at every corner (switch bench), sndr_wideband (model bench with the instant), and `make sine-hf` outside CI.
+   * - H2
+     - Found by the same runs. With the switch open, an input step of 0.8 V 2 ns after F0 raised the held top plate by 2.7 mV, about 3.3 mV per volt, which moved the fifth strobe across the comparator's flip.
+     - margin on conversion, and distortion in the interleaved ADC
+     - The boost node sits on vss through the cascoded pull-down while the switch is open, the PMOS is a small device with its body on vdda, and the vin and top routes are drawn apart.
+     - hold_feedthrough at every corner (switch_open bench on the extracted core, full-range steps both ways).
+   * - N5
+     - The channel macro's top-plate route is in no budget. At ff_hot the top plate held 2.30 of its 2.5 units, which leaves about 6 fF, and a shielded metal 4 line over metal 3 costs about 0.39 fF/um, so a 15 to 34 um route uses it all.
+     - misses a project budget
+     - Open. The macro is not drawn yet. The route is budgeted at 3 fF, with the comparator pair's gates at the edge facing the core's top-plate exit.
+     - Listed in signoff/pending as channel_macro, for top_plate_parasitic on the extracted macro.

@@ -601,7 +601,7 @@ set switch_devices {
     xpass_cas      nfet_01v8_lvt 3    0.15 1 pass_gate      vdda           pass_mid       cap_bottom
     xpass_on       nfet_01v8_lvt 3    0.15 1 pass_mid       gate_n         cap_bottom     cap_bottom
     xclamp         nfet_01v8_lvt 6    0.15 2 cap_bottom     pass_gate      boost          cap_bottom
-    xlift          nfet_01v8_lvt 4    0.15 1 vin            lift           cap_bottom     cap_bottom
+    xlift          nfet_01v8_lvt 12   0.15 3 vin            lift           cap_bottom     cap_bottom
     xground        nfet_01v8     12   0.15 3 cap_bottom     ground         vss            vss
     xpull_cas      nfet_01v8_lvt 8    0.15 2 boost          vdda           pull_mid       pull_mid
     xpull          nfet_01v8     4    0.15 1 pull_mid       pull           vss            vss

@@ -16,7 +16,20 @@ Each entry is a failure met while building the channel, with its cause and what 
 - **The PMOS dummy cost about 10 fF at ff_hot.** It is on in hold. We dropped it, and the PMOS charge now covers the rest of the NMOS charge from mid-range up. The NMOS dummy is a third of the switch NMOS (2 x 4 um), since a larger one costs top-plate capacitance for no gain in pedestal.
 - **held rose after the plate controls in the drawn core.** On the first drawn core held rose about 1.9 ns after F0 at ss_cold, 0.8 ns after cm4, against 0.68 ns after F0 on the schematic (switch bench at ss_cold). The 1 um devices of the body sequence were driving the drawn wiring. Timed from cm4, the MSB step then settled in 2.29 ns (dac_step at ss_cold, extracted). dac_step now times the step from the later of cm4 and held and prints held_lag_ns. held is now NOR(open_request_b, rail_b), four gates after open_request, and the gates on the opening path are wider. Extracted at ss_cold it leads cm4 by 0.41 ns (held_lag_ns = -0.41, `signoff run` on the dac_core configuration).
 
-- **The plates fall after the switch has closed.** held falls 0.28 to 0.46 ns after F6 and closes the gate one gate later, but the plates reach half of vref 0.27 to 0.49 ns after held, behind the NAND, taper, drive and output stages. The drive stages first kick the plates 0.12 to 0.16 V above vref through the output devices' overlap, which lifts the top plate to 1.03 V. The fall that follows goes through the closed switch and pulls the input pin from 0.865 V to 0.53 to 0.60 V for about a nanosecond behind the 50 ohm source (the channel bench's deck from the clean-clone run of 0fd56bc at tt, ss_cold and ff_hot, rerun to 80 ns with the plates, held and vin saved). The codes are unaffected, and switch_residue includes the recovery. On a shared input of the interleaved ADC, though, a neighbouring channel sampling within about a nanosecond would take the kick. Delaying the gate until the plates are on vss costs 0.3 to 0.5 ns of window that the residue at ss_cold cannot spare with this switch, so this is still open and listed.
+- **The plates fell after the switch had closed.** held falls 0.28 to 0.46 ns after F6 and closed the gate one gate later, but the plates reach half of vref 0.27 to 0.49 ns after held, so their fall went through the closed switch and pulled the input pin from 0.865 V to 0.53 to 0.60 V for about a nanosecond (the channel bench's deck from the clean-clone run of 0fd56bc, rerun with the plates saved). The gate now waits for held_late, two inverters after held, and the boosted switch has the window to spare.
+
+### Bootstrapped gate
+
+The interleaved ADC's input reaches 85.7 MHz, and the switch's tau spread over the input range (0.25 to 1.11 ns at ss_cold) turned into HD2 there. The NMOS gate is now bootstrapped from cboot, which is charged to vdda while the switch is open. These failures were met on the way, all in the schematic switch's own decks unless a run is named.
+
+- **The bootstrap did not charge.** With nothing pulling boost down in hold, the operating point found boost at 1.06 V and cboot charged to only 1.19 V at ss_cold. A pull-down on boost is on whenever the switch is open.
+- **A current-mirror sense of the switch failed at high inputs.** A narrow copy of the switch NMOS fed a PMOS mirror, but at ss_cold the mirror's diode needs about 0.7 V below vdda, which leaves no drain voltage for a 0.9 V input, so the sense never saw the switch on. The body return is now keyed from pull_mid, which follows boost below the cascode's gate, through a low-threshold inverter that sees boost under about 0.4 V. That is below vin plus the switch threshold at every input.
+- **Opening through xpass dragged cboot and the input.** While boost fell with xpass still on, cboot discharged with it, and through lift the input pin dipped 28 mV at 0.45 V, which put -9 mV of pedestal on the top plate. A kick through ckick now shuts xpass before boost moves, and lift drops on the opening edge.
+- **The NMOS dummy made the pedestal follow the input.** With a boosted switch the NMOS charge is nearly constant, but the logic-level dummy's charge falls as the input rises, so the pedestal went from -1 to -9 mV over 0 to 0.9 V at ss_cold. A 15 fF MIM capacitor on a late copy of gate_p now puts back a fixed charge, and the small PMOS, on the same late copy, turns off as boost falls through vin plus a threshold.
+- **The sampling instant of low inputs came late at ff_hot.** boost falls toward vss through a cascode whose current tails off near vss, so a 0 V input, which turns off at 0.45 V, crossed about 15 ps after a 0.9 V input. Four times the pull-down width brought the spread under 10 ps.
+- **boost fell below cboot's bottom plate.** With cboot still at vin, boost reached vss and put 2.0 V between boost and pass_gate at ss_cold. xclamp now holds boost at cap_bottom. Grounding cap_bottom on the opening edge then dragged boost down through xclamp earlier at high inputs, which gave 11.7 ps of aperture spread at ss_cold, so ground now waits for the switch to be seen off and cboot floats at vin meanwhile.
+- **Edges coupled a few tens of mV past the rails.** The kick's falling edge, pass_gate's fall on closing and body_n's return each pushed boost, pull_mid or pass_gate 20 to 60 mV beyond vss or vdda, which device_stress counts. The kick now falls after the bodies have joined, while xpass_on holds pass_gate, the body returns through a weak device, the strong pull-down stays on until after the body return, and a 2 x 2 um capacitor from gate_n lifts boost as pass_gate falls.
+- **device_stress has no margin by construction.** cboot is charged to vdda in hold, so cap_top less cap_bottom is vdda there, and a millivolt of coupling sets the figure's sign. See the README's results table for the figure.
 
 ## Bottom-plate drivers
 
