@@ -169,20 +169,20 @@ rdda vdda_src vdda 0.5
 * After the 50 mV input step the error decays as exp(-t/tau), so tau is the time between
 * the crossings at 20% and 5% of the step divided by ln 4. Both crossings lie after the
 * 1 ns input edge at every corner.
-.meas tran t20_in000 when v(top000)=0.01 cross=1 td=12n
-.meas tran t05_in000 when v(top000)=0.0025 cross=1 td=12n
+.meas tran t20_in000 when v(top000)=0.01 cross=1 td=11n
+.meas tran t05_in000 when v(top000)=0.0025 cross=1 td=11n
 .meas tran tau_ns_in000 param='(t05_in000 - t20_in000) / log(4) * 1e9'
-.meas tran t20_in022 when v(top022)=0.215 cross=1 td=12n
-.meas tran t05_in022 when v(top022)=0.2225 cross=1 td=12n
+.meas tran t20_in022 when v(top022)=0.215 cross=1 td=11n
+.meas tran t05_in022 when v(top022)=0.2225 cross=1 td=11n
 .meas tran tau_ns_in022 param='(t05_in022 - t20_in022) / log(4) * 1e9'
-.meas tran t20_in045 when v(top045)=0.44 cross=1 td=12n
-.meas tran t05_in045 when v(top045)=0.4475 cross=1 td=12n
+.meas tran t20_in045 when v(top045)=0.44 cross=1 td=11n
+.meas tran t05_in045 when v(top045)=0.4475 cross=1 td=11n
 .meas tran tau_ns_in045 param='(t05_in045 - t20_in045) / log(4) * 1e9'
-.meas tran t20_in068 when v(top068)=0.665 cross=1 td=12n
-.meas tran t05_in068 when v(top068)=0.6725 cross=1 td=12n
+.meas tran t20_in068 when v(top068)=0.665 cross=1 td=11n
+.meas tran t05_in068 when v(top068)=0.6725 cross=1 td=11n
 .meas tran tau_ns_in068 param='(t05_in068 - t20_in068) / log(4) * 1e9'
-.meas tran t20_in090 when v(top090)=0.89 cross=1 td=12n
-.meas tran t05_in090 when v(top090)=0.8975 cross=1 td=12n
+.meas tran t20_in090 when v(top090)=0.89 cross=1 td=11n
+.meas tran t05_in090 when v(top090)=0.8975 cross=1 td=11n
 .meas tran tau_ns_in090 param='(t05_in090 - t20_in090) / log(4) * 1e9'
 .meas tran tau_ns param='max(max(max(tau_ns_in000, tau_ns_in022), max(tau_ns_in045, tau_ns_in068)), tau_ns_in090)'
 .meas tran tau_least param='min(min(min(tau_ns_in000, tau_ns_in022), min(tau_ns_in045, tau_ns_in068)), tau_ns_in090)'

@@ -15,11 +15,11 @@ xswitch_p top gate_p_late vin body_p sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
 * input rises, left a 7 mV spread. gate_p_late is gate_p through two inverters, so that
 * the PMOS and the capacitor act as boost falls through vin plus a threshold, and not
 * while the NMOS still conducts and vin would refill the top plate.
-xcompensate top gate_p_late sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 ; 15 fF, the NMOS charge at mid-range
-xlate_b_n gate_p_late_b gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlate_b_p gate_p_late_b gate_p vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlate_n gate_p_late gate_p_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlate_p gate_p_late gate_p_late_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcompensate top gate_p_late sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 14 fF, the NMOS charge at mid-range
+xlate_b_n gate_p_late_b gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlate_b_p gate_p_late_b gate_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlate_n gate_p_late gate_p_late_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlate_p gate_p_late gate_p_late_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * BODY SWITCHES
 * Each body joins vin only once the top has come within 0.3 V of vin, so that no
@@ -72,18 +72,18 @@ xheld_pr held rail_b held_p1 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.
 * chain and the bootstrap. gate_n = NOR(open_request, held_late), where held_late trails
 * held by the plate drivers' four stages, so that the switch closes only once every plate
 * is on vss and the plates' fall does not reach the input.
-xplate1_n plate1 held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xplate1_p plate1 held vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplate2_n held_late plate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slow fall, the closing edge
-xplate2_p held_late plate1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplate1_n plate1 held vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplate1_p plate1 held vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplate2_n held_late plate1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xplate2_p held_late plate1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xgate_n_no gate_n open_request vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; opening edge
-xgate_n_nh gate_n held_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_n_po gate_n_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xgate_n_ph gate_n held_late gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate_n_no gate_n open_request vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; opening edge
+xgate_n_nh gate_n held_late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_n_po gate_n_p1 open_request vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xgate_n_ph gate_n held_late gate_n_p1 vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-xgate_p_n gate_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; pull, lift and the late copy
+xgate_p_n gate_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; pull, lift and the late copy
 
 * BOOTSTRAP
 * cboot is charged to vdda while the switch is open. On closing, gate_n takes pass_gate to
@@ -130,10 +130,10 @@ xkick_pj kick join vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=
 * on vss until the bodies have joined, and on opening takes it back only once the switch
 * is seen off, so that cboot floats at vin while xclamp helps boost down and the opening
 * instant does not follow the input. lift and ground never overlap.
-xlift_nj lift join_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_ng lift gate_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlift_pj lift_p1 join_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlift_pg lift gate_p lift_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlift_nj lift join_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlift_ng lift gate_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlift_pj lift_p1 join_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlift_pg lift gate_p lift_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xground_nl ground lift vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xground_nj ground join ground_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xground_ng ground_n1 gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -151,14 +151,14 @@ xground_pp ground gate_p ground_p2 vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 
 * the switch threshold at every input. The bodies and held wait for it.
 xsense_n off pull_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, for a low threshold
 xsense_p off pull_mid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon_n on_sense off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xon_p on_sense off vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon_n on_sense off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon_p on_sense off vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * release = NOR(open_request_b, on_sense): the opening has begun and the switch is off
-xrelease_no release open_request_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrelease_ns release on_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrelease_po release_p1 open_request_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrelease_ps release on_sense release_p1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrelease_no release open_request_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrelease_ns release on_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrelease_po release_p1 open_request_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrelease_ps release on_sense release_p1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * BODY SEQUENCE
 * The chain holds ready_b high until the gate has been on long enough for the top to come

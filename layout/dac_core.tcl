@@ -552,11 +552,11 @@ proc isolated_well {left bottom right top vdda_y strips} {
 set switch_devices {
     xswitch_n      nfet_01v8_lvt 24   0.15 4 top            boost          vin            body_n
     xswitch_p      pfet_01v8_lvt 8    0.35 2 top            gate_p_late    vin            body_p
-    xcompensate    cap_mim_m3_1  2.4  2.4  1 top            gate_p_late
-    xlate_b_n      nfet_01v8     1    0.15 1 gate_p_late_b  gate_p         vss            vss
-    xlate_b_p      pfet_01v8     2    0.15 1 gate_p_late_b  gate_p         vdda           vdda
-    xlate_n        nfet_01v8     1    0.15 1 gate_p_late    gate_p_late_b  vss            vss
-    xlate_p        pfet_01v8     3    0.15 1 gate_p_late    gate_p_late_b  vdda           vdda
+    xcompensate    cap_mim_m3_1  2.3  2.3  1 top            gate_p_late
+    xlate_b_n      nfet_01v8     2    0.15 1 gate_p_late_b  gate_p         vss            vss
+    xlate_b_p      pfet_01v8     4    0.15 1 gate_p_late_b  gate_p         vdda           vdda
+    xlate_n        nfet_01v8     3    0.15 1 gate_p_late    gate_p_late_b  vss            vss
+    xlate_p        pfet_01v8     8    0.15 2 gate_p_late    gate_p_late_b  vdda           vdda
     xjoin_n        nfet_01v8_lvt 6    0.15 2 body_n         join           vin            body_n
     xjoin_p        nfet_01v8_lvt 2    0.15 1 body_p         join           vin            body_n
     xjoin_pp       pfet_01v8_lvt 2    0.35 1 body_p         join_b         vin            body_p
@@ -582,16 +582,16 @@ set switch_devices {
     xheld_nr       nfet_01v8     3    0.15 2 held           rail_b         vss            vss
     xheld_po       pfet_01v8     24   0.15 6 held_p1        open_request_b vdda           vdda
     xheld_pr       pfet_01v8     24   0.15 6 held           rail_b         held_p1        vdda
-    xplate1_n      nfet_01v8     0.42 0.15 1 plate1         held           vss            vss
-    xplate1_p      pfet_01v8     1    0.15 1 plate1         held           vdda           vdda
-    xplate2_n      nfet_01v8     0.42 0.5  1 held_late      plate1         vss            vss
-    xplate2_p      pfet_01v8     1    0.15 1 held_late      plate1         vdda           vdda
-    xgate_n_no     nfet_01v8     3    0.15 1 gate_n         open_request   vss            vss
-    xgate_n_nh     nfet_01v8     1    0.15 1 gate_n         held_late      vss            vss
-    xgate_n_po     pfet_01v8     8    0.15 2 gate_n_p1      open_request   vdda           vdda
-    xgate_n_ph     pfet_01v8     8    0.15 2 gate_n         held_late      gate_n_p1      vdda
-    xgate_p_n      nfet_01v8     3    0.15 1 gate_p         gate_n         vss            vss
-    xgate_p_p      pfet_01v8     8    0.15 2 gate_p         gate_n         vdda           vdda
+    xplate1_n      nfet_01v8     1    0.15 1 plate1         held           vss            vss
+    xplate1_p      pfet_01v8     2    0.15 1 plate1         held           vdda           vdda
+    xplate2_n      nfet_01v8     3    0.15  1 held_late      plate1         vss            vss
+    xplate2_p      pfet_01v8     4    0.15 1 held_late      plate1         vdda           vdda
+    xgate_n_no     nfet_01v8     8    0.15 2 gate_n         open_request   vss            vss
+    xgate_n_nh     nfet_01v8     3    0.15 1 gate_n         held_late      vss            vss
+    xgate_n_po     pfet_01v8     16    0.15 4 gate_n_p1      open_request   vdda           vdda
+    xgate_n_ph     pfet_01v8     16    0.15 4 gate_n         held_late      gate_n_p1      vdda
+    xgate_p_n      nfet_01v8     6    0.15 2 gate_p         gate_n         vss            vss
+    xgate_p_p      pfet_01v8     16    0.15 4 gate_p         gate_n         vdda           vdda
     xcboot         cap_mim_m3_1  16   16   1 cap_top        cap_bottom
     xckick         cap_mim_m3_1  3.5  3.5  1 pass_gate      kick
     xcompensate_boost cap_mim_m3_1  2    2    1 boost          gate_n
@@ -603,21 +603,21 @@ set switch_devices {
     xclamp         nfet_01v8_lvt 6    0.15 2 cap_bottom     pass_gate      boost          cap_bottom
     xlift          nfet_01v8_lvt 12   0.15 3 vin            lift           cap_bottom     cap_bottom
     xground        nfet_01v8     12   0.15 3 cap_bottom     ground         vss            vss
-    xpull_cas      nfet_01v8_lvt 8    0.15 2 boost          vdda           pull_mid       pull_mid
+    xpull_cas      nfet_01v8_lvt 8     0.15 2 boost          vdda           pull_mid       pull_mid
     xpull          nfet_01v8     4    0.15 1 pull_mid       pull           vss            vss
     xpull_hold     nfet_01v8     2    0.15 1 pull_mid       gate_p_late    vss            vss
     xpull_ng       nfet_01v8     0.42 0.5  1 pull           gate_n         vss            vss
     xpull_nr       nfet_01v8     0.42 0.5  1 pull           held_late      vss            vss
-    xpull_pr       pfet_01v8     6    0.15 2 pull_p1        held_late      vdda           vdda
-    xpull_pg       pfet_01v8     6    0.15 2 pull           gate_n         pull_p1        vdda
+    xpull_pr       pfet_01v8     6     0.15 2 pull_p1        held_late      vdda           vdda
+    xpull_pg       pfet_01v8     6     0.15 2 pull           gate_n         pull_p1        vdda
     xkick_ng       nfet_01v8     0.42 0.5  1 kick           gate_n         kick_n1        vss
     xkick_nj       nfet_01v8     0.42 0.5  1 kick_n1        join           vss            vss
     xkick_pg       pfet_01v8     8    0.15 2 kick           gate_n         vdda           vdda
     xkick_pj       pfet_01v8     8    0.15 2 kick           join           vdda           vdda
-    xlift_nj       nfet_01v8     1    0.15 1 lift           join_b         vss            vss
-    xlift_ng       nfet_01v8     1    0.15 1 lift           gate_p         vss            vss
-    xlift_pj       pfet_01v8     4    0.15 1 lift_p1        join_b         vdda           vdda
-    xlift_pg       pfet_01v8     4    0.15 1 lift           gate_p         lift_p1        vdda
+    xlift_nj       nfet_01v8     2    0.15 1 lift           join_b         vss            vss
+    xlift_ng       nfet_01v8     2    0.15 1 lift           gate_p         vss            vss
+    xlift_pj       pfet_01v8     8    0.15 2 lift_p1        join_b         vdda           vdda
+    xlift_pg       pfet_01v8     8    0.15 2 lift           gate_p         lift_p1        vdda
     xground_nl     nfet_01v8     1    0.15 1 ground         lift           vss            vss
     xground_nj     nfet_01v8     2    0.15 1 ground         join           ground_n1      vss
     xground_ng     nfet_01v8     2    0.15 1 ground_n1      gate_n         vss            vss
@@ -630,12 +630,12 @@ set switch_devices {
     xground_pp     pfet_01v8     6    0.15 2 ground         gate_p         ground_p2      vdda
     xsense_n       nfet_01v8     0.42 1    1 off            pull_mid       vss            vss
     xsense_p       pfet_01v8     2    0.15 1 off            pull_mid       vdda           vdda
-    xon_n          nfet_01v8     1    0.15 1 on_sense       off            vss            vss
-    xon_p          pfet_01v8     2    0.15 1 on_sense       off            vdda           vdda
-    xrelease_no    nfet_01v8     1    0.15 1 release        open_request_b vss            vss
-    xrelease_ns    nfet_01v8     1    0.15 1 release        on_sense       vss            vss
-    xrelease_po    pfet_01v8     4    0.15 1 release_p1     open_request_b vdda           vdda
-    xrelease_ps    pfet_01v8     4    0.15 1 release        on_sense       release_p1     vdda
+    xon_n          nfet_01v8     2    0.15 1 on_sense       off            vss            vss
+    xon_p          pfet_01v8     4    0.15 1 on_sense       off            vdda           vdda
+    xrelease_no    nfet_01v8     2    0.15 1 release        open_request_b vss            vss
+    xrelease_ns    nfet_01v8     2    0.15 1 release        on_sense       vss            vss
+    xrelease_po    pfet_01v8     8    0.15 2 release_p1     open_request_b vdda           vdda
+    xrelease_ps    pfet_01v8     8    0.15 2 release        on_sense       release_p1     vdda
     xdelay1_n      nfet_01v8     3    0.15 1 delay1         gate_n         vss            vss
     xdelay1_p      pfet_01v8     4    0.15 1 delay1         gate_n         vdda           vdda
     xdelay2_n      nfet_01v8     3    0.15 1 delay2         delay1         vss            vss
