@@ -6,7 +6,8 @@ invar-split is one channel of a six-way time-interleaved 6-bit SAR ADC on SKY130
             clk                                       trim[3:0]
              |                                           |
  vin --[ sample_switch ]--+-- top --------------[ preamp ]--[ strongarm ]-- dec
-             |  held      |                        |  vref_cmp     |
+        bootstrapped gate |                        |  vref_cmp     |
+             |  held      |                        |               |
              |            |                      vref     strobe = clk & sen, delayed
         [ bp_drivers ]--[ split_array ]                            |
          11 plates        MSB 16 8 4 2 1 1t                        |
@@ -19,54 +20,67 @@ invar-split is one channel of a six-way time-interleaved 6-bit SAR ADC on SKY130
 
 The MSB capacitor of a binary array is split into an identical copy of the rest of the array. All bottom plates are grounded while the input is sampled. At F0 the switch opens on the clock edge and the MSB subarray (32 units) steps to the reference, so the top plate starts between 0.45 and 1.35 V and converges on 0.9 V, where the comparator's reference input sits. Each decision then moves exactly one capacitor: a 1 drops the MSB-subarray capacitor of that weight to ground, a 0 raises the main-subarray capacitor of that weight to the reference.
 
+The channel is made to sample the interleaved ADC's shared input up to its composite Nyquist frequency of 85.7 MHz. The switch's NMOS gate is bootstrapped from a capacitor charged to vdda while the switch is open, so its gate drive, its tracking time constant and its turn-off instant hardly move with the input. The switch closes only after every bottom plate is on vss, and it is held open in reset so that the capacitor charges before the first frame.
+
 ## Results
 
-Every figure below is from the clean-clone run of `make test` on commit 900fc73 (8 cores), which runs `signoff run` on signoff/invar_split.toml and signoff/dac_core.toml side by side. The run of e34e785 before it, whose circuits and benches 900fc73 carries unchanged, gave identical figures. The run leaves its tables in build/signoff/invar_split/spec/table.md and build/signoff/dac_core/spec/table.md. dac_core (sampling switch, split array, bottom-plate drivers) is drawn, and every channel, switch, array, top-plate and model bench simulates its extracted netlist, with the comparator as schematic and the controller as co-simulated RTL whose delays come from its routed layout. The trim search runs on the schematic of dac_core, as offset_trimmed is judged. The model rows come from the real-number model with parameters that the model bench measures on the blocks at the same corner.
+The figures below come from a clean-clone run of `.ci/run` on commit 4b93add (8 cores), which runs `signoff run` on signoff/invar_split.toml and signoff/dac_core.toml side by side. That run was stopped after about 50 minutes, in its planted faults. By then every row bench had finished except the three model benches, which had run past their 15-minute limit while the machine was loaded, so the model rows come from `signoff sim signoff/invar_split.toml model --corner C` on the same commit with a 30-minute limit, which signoff/invar_split.toml now gives. dac_core (sampling switch, split array, bottom-plate drivers) is drawn, and every channel, switch, array, top-plate and model bench simulates its extracted netlist, with the comparator as schematic and the controller as co-simulated RTL whose delays come from its routed layout. The trim search runs on the schematic of dac_core, as offset_trimmed is judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| conversion_tt: worst code error over twelve conversions | 1 LSB | 1 | | | transistors |
-| conversion: the same at every corner | 1 LSB | 1 | 0 | 1 | transistors |
-| power: vdda and vref while converting | 1.1 mW | 0.815 | (0.590) | (1.121) | transistors |
-| offset_trimmed: worst of 10 mismatch samples | 3 mV | 1.55 | 1.45 | 1.35 | schematic, trim search in test mode |
-| offset_untrimmed (stretch): worst of the same samples | none | 15.75 | 12.25 | 17.45 | schematic |
+| conversion_tt: worst code error over twelve conversions | 1 LSB | 0 | | | transistors |
+| conversion: the same at every corner | 1 LSB | 0 | 0 | 0 | transistors |
+| power: vdda and vref while converting | 1.1 mW | 0.911 | (0.664) | (1.246) | transistors |
+| offset_trimmed: worst of 10 mismatch samples | 3 mV | 1.55 | 1.85 | 1.55 | schematic, trim search in test mode |
+| offset_untrimmed (stretch): worst of the same samples | none | 12.45 | 15.95 | 10.45 | schematic |
 | decision: 2 mV after a full-scale decision of the opposite sign | 2.3 ns | | 0.382 | | schematic |
 | preamp_noise: input-referred, poly resistors counted | 1.5 mV rms | 0.394 | 0.299 | 0.496 | schematic, .noise estimate |
-| msb_settle: MSB-subarray step to 3.5 mV | 1.5 ns | | 1.297 | | extracted |
-| model_agreement: worst model against transistor code, twelve conversions | 1 LSB | 0 | 1 | 0 | model and transistors |
-| dnl: worst magnitude | 0.5 LSB | 0.111 | 0.085 | 0.087 | model |
-| sndr: -1 dBFS at 14.26 MHz | at least 34 dB | 37.05 | 34.72 | 37.21 | model |
-| reference_energy (stretch): split over conventional | 0.75 | 0.621 | 0.619 | 0.622 | model |
-| inl (stretch): worst magnitude | 0.3 LSB | 0.159 | 0.178 | 0.153 | model |
+| msb_settle: MSB-subarray step to 3.5 mV | 1.5 ns | | 1.312 | | extracted |
+| model_agreement: worst model against transistor code, twelve conversions | 1 LSB | 0 | 0 | 1 | model and transistors |
+| dnl: worst magnitude | 0.5 LSB | 0.087 | 0.090 | 0.112 | model |
+| sndr: -1 dBFS at 14.26 MHz | at least 34 dB | 36.81 | 37.17 | 37.04 | model |
+| reference_energy (stretch): split over conventional | 0.75 | 0.620 | 0.618 | 0.622 | model |
+| inl (stretch): worst magnitude | 0.3 LSB | 0.101 | 0.092 | 0.135 | model |
+| sndr_wideband (project row): -1 dBFS at 85.69 MHz | at least 35.5 dB | 36.76 | 36.68 | 36.73 | model |
 | logic_bench: failed checks | 0 | 0 | | | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic |
-| flow_setup: slow and fast Liberty, 5 % derate | at least 0 ns | 0.024 | | | routed controller |
-| flow_hold | at least 0 ns | 0.140 | | | routed controller |
+| flow_setup: slow and fast Liberty, 5 % derate | at least 0 ns | 0.167 | | | routed controller |
+| flow_hold | at least 0 ns | 0.151 | | | routed controller |
 | flow_violations: detailed-route DRC | 0 | 0 | | | routed controller |
-| strobe_margin (project row) | at least 0 ns | 1.08 | 0.45 | 1.54 | transistors |
-| latch_margin (project row) | at least 0 ns | 1.17 | 0.35 | 1.54 | transistors |
-| top_plate_parasitic (project row) | 2.5 units | 2.01 | 1.75 | 2.30 | extracted dac_core, schematic preamplifier |
-| switch_tracking (project row): tau, worst of five inputs | 0.8 ns | (0.33) | 1.11 (unmet) | (0.24) | extracted dac_core |
-| switch_residue (project row) | 7 mV | 0.08 | 4.64 | 0.01 | extracted dac_core |
-| switch_pedestal (project row): largest magnitude of five inputs | 5 mV | -2.26 | -2.10 | 2.93 | extracted dac_core |
-| switch_forward_bias (project row) | 0.3 V | 0.170 | 0.163 | 0.159 | extracted dac_core |
-| switch_leakage (project row), up to 1.35 V across | 200 nA | 0.13 | 0.004 | 13.7 | switch schematic |
+| strobe_margin (project row) | at least 0 ns | 1.06 | 0.42 | 1.50 | transistors |
+| latch_margin (project row) | at least 0 ns | 1.24 | 0.40 | 1.54 | transistors |
+| input_recovery (project row): vin 4.5 ns after each F6 | 3.5 mV | 0.35 | 1.47 | 0.43 | transistors |
+| power_up (project row): first code after a vdda ramp in reset | 1 LSB | 0 | 0 | 0 | transistors |
+| top_plate_parasitic (project row) | 2.5 units | 1.73 | 1.57 | 1.93 | extracted dac_core, schematic preamplifier |
+| switch_tracking (project row): tau, worst of five inputs | 0.5 ns | 0.248 | 0.296 | 0.230 | extracted dac_core |
+| tau_spread (project row): largest less smallest tau | 0.04 ns | 0.005 | 0.015 | 0.023 | extracted dac_core |
+| aperture_spread (project row): sampling instant, largest less smallest | 10 ps | 12.0 (unmet) | 16.0 (unmet) | 5.8 | extracted dac_core |
+| switch_pedestal (project row): largest magnitude of five inputs | 5 mV | -1.53 | 2.86 | -4.85 | extracted dac_core |
+| hold_feedthrough (project row): top plate per volt of input, switch open | 1.5 mV/V | 2.81 (unmet) | 3.44 (unmet) | 3.23 (unmet) | extracted dac_core |
+| body_return (project row) | at least 0 ns | 0.50 | 0.76 | 0.36 | extracted dac_core |
+| close_after_open (project row) | at least 0.2 ns | 0.68 | 0.94 | 0.56 | extracted dac_core |
+| device_stress (project row): vdd less the largest voltage across a device on boost | at least 0 V | -0.0065 (unmet) | -0.0078 (unmet) | -0.0074 (unmet) | extracted dac_core |
+| switch_residue (project row) | 7 mV | 0.22 | 1.20 | 0.47 | extracted dac_core |
+| switch_forward_bias (project row) | 0.3 V | 0.282 | 0.274 | 0.286 | extracted dac_core |
+| switch_leakage (project row), up to 1.35 V across | 200 nA | 0.13 | 0.002 | 13.7 | switch schematic |
 
-Figures in parentheses are printed at a corner where the row does not apply, and the logic and flow rows are corner-free. The channel converts at trim code 1001, which the trim search picks on the nominal channel at all three corners. At tt the code-2 input reads 1, and at ff_hot the five lowest inputs read one low, because the non-switching capacitance makes the lower codes' thresholds high by up to about half an LSB once the trim has centred mid-scale. The model's own transistor conversion runs at the default trim 1000, and at ss_cold it reads codes 2 and 7 exactly where the model reads them one low. The dac_core configuration ends SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match and msb_settle 1.297 ns extracted at ss_cold, and the drawn core takes 26 297 um2. At tt the Walden figure of merit is 491 fJ a conversion step, from the analog power of 0.815 mW and the model's SNDR of 37.05 dB.
+Figures in parentheses are printed at a corner where the row does not apply, and the logic and flow rows are corner-free. The channel converts at trim code 1001, and every one of the twelve codes is exact at all three corners. In the model SNDR stays within 0.5 dB of its 1 MHz value up to 85.69 MHz at every corner (`make sweep` on the model runs above), where before the bootstrapped switch it fell from 36.8 to 24.9 dB at ss_cold. At tt the Walden figure of merit is 564 fJ a conversion step, from the analog power of 0.911 mW and the model's SNDR of 36.81 dB. The dac_core configuration ends SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match and msb_settle 1.312 ns extracted at ss_cold, and the drawn core takes 28 691 um2.
+
+Three project rows of the new switch are not met, and signoff/pending lists each with its figures and cause, so `signoff run` on the channel ends SIGNOFF OPEN. aperture_spread meets 10 ps on the schematic (7 to 8 ps) but not on the extracted core at tt and ss_cold. hold_feedthrough is set by 6.3 fF of drawn coupling from vin to the top plate. device_stress misses by a few mV, because the bootstrap capacitor holds exactly vdda in hold and a few mV of coupling set the figure's sign. switch_tracking now holds at 0.5 ns at every corner, and its out-of-reach records are gone.
 
 The trim bench prints the step and both ends of the range on the first sample of each corner. Offsets are input-referred in test mode at T = 32, so they carry the switch pedestal.
 
 | corner | step, 0111 less 1000 | offset at 0000 | offset at 1111 | offset at 1000 |
 |---|---|---|---|---|
-| tt | 3.15 mV | 22.25 mV | -26.15 mV | -3.05 mV |
-| ss_cold | 3.55 mV | 21.35 mV | -29.45 mV | -5.55 mV |
-| ff_hot | 3.20 mV | 23.05 mV | -24.15 mV | -2.05 mV |
+| tt | 3.05 mV | 27.25 mV | -20.95 mV | 1.95 mV |
+| ss_cold | 3.70 mV | 26.55 mV | -23.95 mV | -0.15 mV |
+| ff_hot | 3.10 mV | 28.75 mV | -18.35 mV | 3.85 mV |
 
-From code 1000 the trim reaches at least 21 mV either way, against untrimmed offsets from -6.2 to +17.5 mV over the 30 samples.
+From code 1000 the trim reaches at least 18 mV either way, against untrimmed offsets from -16.0 to +10.5 mV over the 30 samples.
 
-All four planted faults are caught in the run. Two crossed MSB-subarray controls at the core's ports fail conversion_tt. A unit of the main subarray's 4-unit capacitor drawn onto the 2-unit capacitor's plate moves the model's weights and fails dnl (1.03 to 1.05 LSB). A slip in the controller's trial mask fails logic_bench. A unit wired to its neighbour's bottom plate in the layout script fails LVS in the dac_core configuration.
+The planted faults were not all reached in the stopped run, so this release quotes no fault result from it. The dac_core configuration's layout fault (a unit wired to its neighbour's bottom plate) fails LVS, from the same clean-clone run.
 
-switch_tracking is the one row not met. It is listed in signoff/pending with its best figure and three recorded attempts, together with a find in two read-only documents and the input disturbance at the closing edge (design review L1). The crossed corners were run outside CI with `make crossed`, and the design notes hold their table.
+The crossed corners were not rerun for the bootstrapped switch, and signoff/pending lists that rerun.
 
 ## Ports
 
@@ -104,11 +118,10 @@ The drawn core is built from its Magic script into build/ with `make layout`, an
 
 The tools needed are ngspice 45 with XSPICE and its Icarus shim, Icarus Verilog 13, Tcl 8.6, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout and `signoff`, the sign-off command installed on the design machines. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. While a row stays open it ends SIGNOFF OPEN.
 
-The whole of `make test` took 1480 s (25 minutes) of wall time on 8 cores in the run above. The channel configuration's rows took 1124 s of it, most of that in the 30 trim searches of 24 to 46 short transients each and in the three model benches, each of which runs its own transistor conversion of the channel beside its block simulations. Its three planted faults took 329 s, led by the model fault, which reruns the model bench at every corner. The dac_core configuration ran beside it on one job in about 400 s. signoff shares its jobs out evenly among the faults, so `make test` gives it nine jobs, and the model fault's three corners run together. The same benches took 1922 s in the clean-clone run of e34e785 on the same machine, so the time moves with the machine's load and is close to the 30 minutes aimed at.
+The wall time of `make test` on 8 cores is not known for this release. The clean-clone run of 4b93add was stopped after about 50 minutes, while it was still in the planted faults, so it is past the 35 minutes aimed at. The 30 trim searches alone took about 24 minutes of it, because each search simulates the schematic of dac_core, whose switch now has about twice as many devices (110) as before. The three model benches then ran for over 15 minutes each beside the other benches, each with its own transistor conversion of the channel, and timed out. The model bench now has 30 minutes. signoff shares its jobs out evenly among the faults, so `make test` gives it nine jobs, and the model fault's three corners run together.
 
 ## Documents
 
 - doc/design_review.rst: the design review findings, with the test or run that covers each.
 - doc/design_notes.md: design failures met so far, with cause and fix.
 - doc/datasheet.md: figures and curves of the channel, with the model's linearity and spectrum.
-- doc/attempts: the three recorded attempts behind switch_tracking, which is listed as out of reach.

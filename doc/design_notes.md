@@ -54,6 +54,9 @@ The interleaved ADC's input reaches 85.7 MHz, and the switch's tau spread over t
 
 - **The controller delay at ss_cold is 1.27 ns, not the 0.9 ns that the plan budgets.** The kit's Liberty (ss_n40C_1v60) gives 0.39 ns for the clock buffer and 0.88 ns from clock to output of dfxtp_1 into 10 fF, which shrank the DAC window at ss_cold from 1.7 ns to about 1.33 ns. The strobe delay of about 1.5 ns at ss_cold gives that time back to the DAC.
 - **The routed controller took the decision a cycle late at ss_cold.** The co-simulation had used a bare register's setup from the Liberty (0.31 ns at ss_n40C_1v60). Routed by the stock flow, the first controller passed cmp through an input buffer, fanout and about four gates of next-state logic, so dec had to reach the clk pin 1.24 ns before the falling edge at the slow corner. With those delays in the co-simulation latch_margin read -0.53 ns, every ss_cold code came a cycle late (30 LSB), and the flow's setup slack was -0.81 ns (flow and channel benches at ss_cold). Around one bit cycle the clock tree cancels, and the controller held about 3.1 ns of the 5 ns loop. The controller now forms every select and alternative value from registers a cycle ahead, and cmp reaches each cm and cn register through one a21oi, kept whole through synthesis. dout[5:1] shift in from cmp_q one edge later, F0 is marked by a private copy of arm_open, and the flow buffers the ports with buf_4 instead of delay cells. dec must now arrive 0.33 to 0.45 ns ahead of the edge at the slow corner, and the controls cross half the supply 1.77 ns after it. The flow's setup slack is 0.02 ns, on the path from cmp to dout[0].
+- **dout[0] set the flow's setup slack.** It came straight from cmp through one gate at F6, 0.024 ns of slack at the slow Liberty corner, though it is not in the conversion loop. The whole word now moves at the F0 after F6, from a five-deep history and cmp_q, and dvalid with it. The flow's worst path is now from the tcode pins (see the README's results table for the slack).
+- **The bootstrap needs a hold before the first frame.** In reset the controller used to hold samp high, so the switch tracked and cboot would have charged only in hold. samp, arm_open and arm_close are now low in reset, the first rising edge after release sets arm_close, and the first frame starts with a closing edge that registers no result.
+- **The power-up bench needed 600 ns of reset.** With every capacitor starting empty, the comparator's reference filter charges with a time constant of about 120 ns, and released at 101 ns the first code read 34 instead of 21 at tt. Reset is released at 601 ns, after the 100 ns vdda ramp.
 - **A missing co-simulation file hangs ngspice.** ngspice prints "Unable to open input file" and then waits with no CPU after the initial solution. The trim search checks that build/sar_ctrl exists before it starts.
 - **Icarus returns 1 for $isunknown of a concatenation inside a task**, which gave 4572 false failures in the controller testbench. The testbench compares a reduction XOR with 1'bx instead.
 - **The controller testbench hung for 10 minutes** on a broken copy that never raised dvalid. A cycle-count watchdog now ends such a run.
@@ -64,6 +67,8 @@ The interleaved ADC's input reaches 85.7 MHz, and the switch's tau spread over t
 The non-switching capacitance on the top plate sets the full scale. We budget it at 2.5 units at most at every corner, which keeps the ends of the range within 0.75 LSB once the trim centres mid-scale. Units are about 15 % smaller at ff_hot, so that corner sets the figure. The main termination is omitted, because the open switch, the preamplifier input and the drawn wiring already exceed one unit at every corner.
 
 The topcap bench takes the capacitance on the extracted core from charge sharing of the MSB-subarray step at inputs 0, 0.45 and 0.9 V, the worst input giving the figure. It prints nonswitching_units for everything on the top plate and unit_ff for a lone unit, and the row top_plate_parasitic holds nonswitching_units to 2.5. The topcap_items bench, which no row uses and CI does not run, adds copies without the comparator and prints core_units for dac_core alone (the open switch and the drawn wiring) and preamp_units for the difference.
+
+With the bootstrapped switch, topcap gives 1.73, 1.57 and 1.93 units at tt, ss_cold and ff_hot (sign-off run of 4b93add). The table above is from the switch before it, and the split by item was not rerun.
 
 | corner | unit (fF) | dac_core: switch and wiring (fF) | preamplifier input (fF) | total (units) |
 |---|---|---|---|---|
@@ -89,7 +94,13 @@ These are from the clean-clone sign-off run of commit 0fd56bc (topcap bench, ext
 - **The dummy's diffusions were counted twice.** With the dummy's source and drain on one net, Magic's ext2spice booked the whole top-plate diffusion once more on the dummy, 10 fF at ff_hot. The dummy's outer diffusions now reach the top plate through a metal 1 resistor of a fraction of an ohm, which keeps them a net of their own.
 - **The extracted core simulated about seven times slower than the schematic.** Extraction gives one MOS per finger, 389 against about 160 in the schematic, most of the extra in the decoupling's fingers. The decoupling went from 160 fingers to 80, and then to three devices of seven fingers, 26 um wide and 5.9 um long. A finger may not be wider, because no n-diffusion may lie 15 um or more from a substrate tap (LU.2).
 
+- **The bootstrapped switch's logic was too weak for its drawn wiring.** The first drawn bootstrap closed 3.61 ns after F6 at ss_cold, left 141 mV of residue at the opening and 0.39 V of forward bias on a switched body (switch_window at ss_cold, extracted). Its logic nets carry 30 to 110 fF of wiring (gate_n 109 fF, held_late 50 fF), which a 0.42 um held_late pull-down and 1 um gates could not drive. The held_late, gate_n, gate_p, late-copy, sense, release and lift gates were widened two to four times, which gave 1.57 ns, 1.2 mV and 0.27 V.
+- **A stronger boost pull-down broke the body join.** To cut the sampling-instant spread on the extracted core, the pull-down went from 4 to 8 um with a 16 um cascode. boost then carried more capacitance, the gate rose later on closing, and the body join, timed by inverters from the logic-level gate, came while the top plate was still 0.59 V from vin (switch_window at ss_cold, extracted). Keying the join chain from the sensed gate instead lost the frame at ss_cold altogether (401 mV of residue), so both changes were taken back. aperture_spread stays open.
+- **vin couples 6.3 fF into the top plate.** The switch schematic passes under 0.1 mV/V of input to the open switch's top plate, and the extracted core 2.8 to 3.4 mV/V. The drawn vin and top routes run side by side for 6.3 fF, which alone gives about 2.7 mV/V on the 2.3 pF top plate. hold_feedthrough stays open until the routes are drawn apart.
+
 ## Crossed corners
+
+The table below is from the channel before the bootstrapped switch, the controller's reset hold and the new switch figures. `make crossed` has not been rerun for them yet. A run of the switch, switch_window, channel and trim benches at the five crossings was started and stopped when the switch's logic was resized for its drawn wiring, and its figures belong to a switch that is no longer built, so none is quoted. The rerun is listed in signoff/pending.
 
 Beside the three sign-off corners we ran each block's own bench once at five crossings that the specification's ranges allow: tt devices at 1.62 V and -20 C (tt_low_cold), ff at 1.62 V and 85 C (ff_low_hot), ss at 1.98 V and 85 C (ss_high_hot), ss at 1.62 V and -20 C with low resistance and capacitance (ss_low_rc), and ff at 1.98 V and 85 C with high resistance and capacitance (ff_high_rc). Each figure comes from `make -j4 crossed`, that is `signoff sim benches/crossed.toml BENCH --corner C` on the extracted dac_core with the comparator's schematic, and the trim figures from the same command with `trim --samples 0` (nominal, no mismatch). The channel runs at trim code 1001. The controller's timing is picked by process and supply (slow timing for ss devices or a supply under 1.71 V, fast timing for ff devices above 1.89 V), so every crossing but ff_high_rc runs the slow controller.
 
