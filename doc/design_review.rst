@@ -25,7 +25,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
    * - R3
      - A switch wide enough to track dumps enough charge at ff_hot to read codes 56 and 61 two codes high, and the pedestal at T = 32 eats the trim range.
      - misses a binding row
-     - Built with one NMOS dummy a third the size of the switch NMOS, driven by gate_p and placed in the plain substrate, instead of the planned half-size dummies on both devices. The PMOS charge covers the rest of the NMOS charge from mid-range up. There is no PMOS dummy, because one that is on in hold adds about 10 fF at ff_hot. The trim range is sized from the pedestal at T = 32 (S4).
+     - First built with one NMOS dummy a third the size of the switch NMOS, in place of the planned half-size dummies on both devices. With the bootstrapped gate (N1) the dummy is a 14 fF MIM capacitor on a late logic-level copy of the gate, because the boosted NMOS leaves a nearly constant charge, which an NMOS dummy's input-dependent charge did not match. The trim range is sized from the pedestal at T = 32 (S4).
      - switch_pedestal at every corner (switch bench, inputs 0, 0.45 and 0.9 V), the trim step and range printed by the trim bench, and offset_trimmed.
    * - R4
      - A stale measure or a sweep with no flip moves the chosen trim code by one and leaves a full step of offset.
@@ -71,7 +71,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - At ss_cold frame 6 of the channel bench (50.5 LSB after 13.5 LSB) held 0.684 V against 0.710 V, and codes 61, 56, 50 and 45 read 53, 52, 48 and 44. The switch closed 1.4 ns after F6, behind the controller's register and the held chain, which left a 3.8 ns window, and near 0.7 V both devices were weak. tt devices at 1.62 V and -20 C missed by 4 LSB the same way.
      - misses a binding row
      - The switch closes on F6 and opens on F0 with no register in either path (S1), and every plate is on vss from the closing edge (S2), which leaves about 4.7 ns of window at ss_cold. The gate is an NMOS-dominant switched-body transmission gate, nfet_01v8_lvt 4 x 6 um in an isolated p-well and pfet_01v8_lvt 4 x 3.65 um in its own n-well. Each body joins vin after a delay and returns to its rail once the gate opens, and held rises only when the rails are on (S5). Unlike the plan there is one third-size NMOS dummy and no PMOS dummy (R3, S3).
-     - conversion at every corner (channel bench on the extracted core), switch_residue at every corner (switch_window bench), switch_pedestal, switch_leakage and switch_forward_bias. switch_tracking still misses at ss_cold and is listed with its best figure and three recorded attempts.
+     - conversion at every corner (channel bench on the extracted core), switch_residue at every corner (switch_window bench), switch_pedestal, switch_leakage and switch_forward_bias. switch_tracking, tightened to 0.5 ns at every corner, is met since the bootstrapped gate (N1 to N4).
    * - D2
      - strobe_margin was -0.80 ns at ss_cold, worst in frame 6, bit cycle 4. The top plate was inside its band 0.6 ns before the strobe, but the preamplifier output was still recovering from its clamp at -0.85 V towards -0.37 V.
      - margin (project row)
@@ -115,7 +115,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
    * - S3
      - On the study's figures no gate meets tau 0.8 ns, a 5 mV pedestal and 1.6 units of top-plate capacitance together.
      - a project row is missed either way
-     - The NMOS-dominant switched-body gate was built, with one third-size NMOS dummy and no PMOS dummy in place of both half-size dummies. The switch NMOS went from 4 x 7.25 um to 4 x 6 um once the drawn wiring was extracted. switch_tracking stays at 0.8 ns and is listed at ss_cold with its best figure and three recorded attempts. The top plate is budgeted at 2.5 units, met with the smaller preamplifier input (D6).
+     - The NMOS-dominant switched-body gate was built, with one third-size NMOS dummy and no PMOS dummy in place of both half-size dummies. The switch NMOS went from 4 x 7.25 um to 4 x 6 um once the drawn wiring was extracted. The top plate is budgeted at 2.5 units, met with the smaller preamplifier input (D6). This gate has since given way to the bootstrapped one (N1 to N4), with which switch_tracking is met at 0.5 ns at every corner and the switch puts less on the top plate.
      - switch_tracking, switch_residue, top_plate_parasitic, and conversion at n = 2 and 61 at every corner.
    * - S4
      - With an NMOS-dummy-only gate the pedestal at T = 32 is at least 14 mV at ff_hot, and a 4-bit range with a 3.5 mV step reaches only 26 mV, leaving 2.4 sigma for the offset.
