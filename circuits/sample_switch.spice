@@ -90,11 +90,12 @@ xgate_p_p gate_p gate_n vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.
 * cap_bottom, still on vss, and xpass shares cboot with boost, so the switch closes at
 * about the logic level. Once the bodies have joined vin, lift takes cap_bottom to vin and
 * boost rides to vin plus the stored charge. On opening, kick lifts pass_gate through
-* ckick, which shuts xpass before boost moves, pull drains boost alone through the
-* cascode, and ground takes cboot back to vss at the same time, so cap_top falls with
-* boost and no two terminals see more than vdda. The cascode has a p-well of its own,
-* which keeps its drain within vdda of its body.
-xcboot cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.55 pF, ten times the boost node
+* ckick, which shuts xpass before boost moves, and pull drains boost alone through the
+* cascode. The kick also turns xclamp on, which keeps boost from falling below cap_bottom
+* until ground has taken cboot back to vss, so that no two terminals of a device on boost
+* see much more than vdda. The cascode has a p-well of its own, which keeps its drain
+* within vdda of its body.
+xcboot cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.55 pF, about six times the boost node with its wiring
 xckick pass_gate kick sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; 27 fF, two and a half times pass_gate
 xcompensate_boost boost gate_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; lifts boost as pass_gate falls on closing
 xcharge cap_top boost vdda cap_top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -106,7 +107,7 @@ xclamp cap_bottom pass_gate boost cap_bottom sky130_fd_pr__nfet_01v8_lvt w=6 l=0
 xlift vin lift cap_bottom cap_bottom sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; lifts within 1 ns at a 0.9 V input at ss_cold
 xground cap_bottom ground vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; holds cboot on vss while pass_gate discharges into it
 xpull_cas boost vdda pull_mid pull_mid sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low Vt and twice pull, so that pull_mid stays high while boost falls
-xpull pull_mid pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within 10 ps over the range
+xpull pull_mid pull vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; boost through vin + Vt within about 10 ps over the range on the schematic
 xpull_hold pull_mid gate_p_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps boost on vss in hold, and against pass_gate falling on closing
 
 * pull = NOR(gate_n, held_late) drains boost hard from the opening edge until after the
