@@ -66,7 +66,7 @@ The figures below come from a clean-clone run of `.ci/run` on commit 4b93add (8 
 
 Figures in parentheses are printed at a corner where the row does not apply, and the logic and flow rows are corner-free. The channel converts at trim code 1001, and every one of the twelve codes is exact at all three corners. In the model SNDR stays within 0.5 dB of its 1 MHz value up to 85.69 MHz at every corner (`make sweep` on the model runs above), where before the bootstrapped switch it fell from 36.8 to 24.9 dB at ss_cold. At tt the Walden figure of merit is 564 fJ a conversion step, from the analog power of 0.911 mW and the model's SNDR of 36.81 dB. The dac_core configuration ends SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match and msb_settle 1.312 ns extracted at ss_cold, and the drawn core takes 28 691 um2.
 
-Three project rows of the new switch are not met, and signoff/pending lists each with its figures and cause, so `signoff run` on the channel ends SIGNOFF OPEN. aperture_spread meets 10 ps on the schematic (7 to 8 ps) but not on the extracted core at tt and ss_cold. hold_feedthrough is set by 6.3 fF of drawn coupling from vin to the top plate. device_stress misses by a few mV, because the bootstrap capacitor holds exactly vdda in hold and a few mV of coupling set the figure's sign. switch_tracking now holds at 0.5 ns at every corner, and its out-of-reach records are gone.
+Three project rows of the new switch are not met, and signoff/pending lists each with its figures and cause, so `signoff run` on the channel should end SIGNOFF OPEN. No complete run of this head has been made to show it. aperture_spread meets 10 ps on the schematic (7 to 8 ps) but not on the extracted core at tt and ss_cold. hold_feedthrough is set by 6.3 fF of drawn coupling from vin to the top plate. device_stress misses by a few mV, because the bootstrap capacitor holds exactly vdda in hold and a few mV of coupling set the figure's sign. switch_tracking now holds at 0.5 ns at every corner, and its out-of-reach records are gone.
 
 The trim bench prints the step and both ends of the range on the first sample of each corner. Offsets are input-referred in test mode at T = 32, so they carry the switch pedestal.
 
