@@ -141,7 +141,7 @@ DNL and INL come from a ramp of 32 steps a code with the comparator's noise, aga
 
 `make sweep` ran the model with the three corners' parameters above at seven input frequencies up to the interleaved ADC's composite Nyquist frequency. SNDR has not fallen 3 dB from its 1.03 MHz value by 85.69 MHz at any corner: it goes from 36.81 to 36.76 dB at tt, 37.15 to 36.68 dB at ss_cold and 37.09 to 36.73 dB at ff_hot. Before the bootstrapped switch the same model gave 24.9 dB at 85.7 MHz at ss_cold.
 
-SINE_HF
+`make sine-hf`, which converts 64 samples of a -1 dBFS sine at 70.98 MHz at ss_cold on transistors and runs the model on the same samples, was started on this release with the ss_cold parameters of the model run above and had not finished when this datasheet was written, so no result is quoted. Its last recorded result is none: the comparison of the model and the transistors at a high input (design review N4 and H1) is still open.
 
 ![DNL and INL at ss_cold](plots/linearity_ss_cold.png)
 
