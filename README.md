@@ -31,7 +31,7 @@ The figures below come from a clean-clone run of `.ci/run` on commit 4b93add (8 
 | conversion_tt: worst code error over twelve conversions | 1 LSB | 0 | | | transistors |
 | conversion: the same at every corner | 1 LSB | 0 | 0 | 0 | transistors |
 | power: vdda and vref while converting | 1.1 mW | 0.911 | (0.664) | (1.246) | transistors |
-| offset_trimmed: worst of 10 mismatch samples | 3 mV | 1.55 | 1.85 | 1.55 | schematic, trim search in test mode |
+| offset_trimmed: worst of 10 mismatch samples, each trimmed at that corner | 3 mV | 1.55 | 1.85 | 1.55 | schematic, trim search in test mode |
 | offset_untrimmed (stretch): worst of the same samples | none | 12.45 | 15.95 | 10.45 | schematic |
 | decision: 2 mV after a full-scale decision of the opposite sign | 2.3 ns | | 0.382 | | schematic |
 | preamp_noise: input-referred, poly resistors counted | 1.5 mV rms | 0.394 | 0.299 | 0.496 | schematic, .noise estimate |
@@ -61,10 +61,10 @@ The figures below come from a clean-clone run of `.ci/run` on commit 4b93add (8 
 | close_after_open (project row) | at least 0.2 ns | 0.68 | 0.94 | 0.56 | extracted dac_core |
 | device_stress (project row): vdd less the largest voltage across a device on boost | at least 0 V | -0.0065 (unmet) | -0.0078 (unmet) | -0.0074 (unmet) | extracted dac_core |
 | switch_residue (project row) | 7 mV | 0.22 | 1.20 | 0.47 | extracted dac_core |
-| switch_forward_bias (project row) | 0.3 V | 0.282 | 0.274 | 0.286 | extracted dac_core |
+| switch_forward_bias (project row): switched-body junctions | 0.3 V | 0.282 | 0.274 | 0.286 | extracted dac_core |
 | switch_leakage (project row), up to 1.35 V across | 200 nA | 0.13 | 0.002 | 13.7 | switch schematic |
 
-Figures in parentheses are printed at a corner where the row does not apply, and the logic and flow rows are corner-free. The channel converts at trim code 1001, and every one of the twelve codes is exact at all three corners. In the model SNDR stays within 0.5 dB of its 1 MHz value up to 85.69 MHz at every corner (`make sweep` on the model runs above), where before the bootstrapped switch it fell from 36.8 to 24.9 dB at ss_cold. At tt the Walden figure of merit is 564 fJ a conversion step, from the analog power of 0.911 mW and the model's SNDR of 36.81 dB. The dac_core configuration ends SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match and msb_settle 1.312 ns extracted at ss_cold, and the drawn core takes 28 691 um2.
+Figures in parentheses are printed at a corner where the row does not apply, and the logic and flow rows are corner-free. offset_trimmed holds with a trim code found by the test-mode search at the temperature and supply of use. A code found at 27 C and 1.8 V and held fails the 3 mV offset at -20 C and 1.62 V and at 85 C and 1.98 V (a transistor run of 10 mismatch samples of tt devices, outside the sign-off). The channel converts at trim code 1001, and every one of the twelve codes is exact at all three corners. In the model SNDR stays within 0.5 dB of its 1 MHz value up to 85.69 MHz at every corner (`make sweep` on the model runs above), where before the bootstrapped switch it fell from 36.8 to 24.9 dB at ss_cold. At tt the Walden figure of merit is 564 fJ a conversion step, from the analog power of 0.911 mW and the model's SNDR of 36.81 dB. The dac_core configuration ends SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match and msb_settle 1.312 ns extracted at ss_cold, and the drawn core takes 28 691 um2.
 
 Three project rows of the new switch are not met, and signoff/pending lists each with its figures and cause, so `signoff run` on the channel should end SIGNOFF OPEN. No complete run of this head has been made to show it. aperture_spread meets 10 ps on the schematic (7 to 8 ps) but not on the extracted core at tt and ss_cold. hold_feedthrough is set by 6.3 fF of drawn coupling from vin to the top plate. device_stress misses by a few mV, because the bootstrap capacitor holds exactly vdda in hold and a few mV of coupling set the figure's sign. switch_tracking now holds at 0.5 ns at every corner, and its out-of-reach records are gone.
 
@@ -89,7 +89,7 @@ The crossed corners were not rerun for the bootstrapped switch, and signoff/pend
 | vin | in | analog input, 0 to 0.9 V |
 | vref | in | 0.9 V reference |
 | clk | in | 200 MHz bit clock |
-| rst_n | in | asynchronous reset of the controller, low active; the switch is held open in reset, and the first frame after release starts with a closing edge that gives no result |
+| rst_n | in | asynchronous reset of the controller, low active. The switch is held open in reset, and the first frame after release starts with a closing edge that gives no result. Hold rst_n low for about 600 ns after vref is applied, as the powerup bench does, because the comparator's reference filter charges from vref with a time constant of about 120 ns. Codes before that can be many LSB off (34 for 21 in the powerup bench at tt, with reset released 101 ns after vref was applied). |
 | trim[3:0] | in | comparator offset trim, offset binary; 1000 is the default |
 | test | in | test mode |
 | tcode[5:0] | in | trial code T, 1 to 63; the array is held at the pattern whose threshold is T LSB (0 acts as 32) |

@@ -17,7 +17,7 @@ Figures marked as from the sign-off run come from the clean-clone run of `.ci/ru
 | reference vref | 0.9 V from the bench, behind 10 ohm and 1 nH |
 | input range | 0 to 0.9 V, one LSB is 14.06 mV |
 | clock | 200 MHz, seven cycles a conversion (28.6 MS/s) |
-| trim | 4 bits, set once per part by the test-mode search; the channel figures use 1001 |
+| trim | 4 bits, found by the test-mode search at the temperature and supply of use. A code found at 27 C and 1.8 V and held fails the 3 mV offset at -20 C and 1.62 V and at 85 C and 1.98 V (a transistor run of 10 mismatch samples of tt devices, outside the sign-off). The channel figures use 1001. |
 | corners signed off | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) |
 
 ## Ports
@@ -27,7 +27,7 @@ Figures marked as from the sign-off run come from the clean-clone run of `.ci/ru
 | vin | in | analog input, 0 to 0.9 V |
 | vref | in | 0.9 V reference |
 | clk | in | 200 MHz bit clock |
-| rst_n | in | asynchronous reset of the controller, low active; the switch is held open in reset, and the first frame after release starts with a closing edge that gives no result |
+| rst_n | in | asynchronous reset of the controller, low active. The switch is held open in reset, and the first frame after release starts with a closing edge that gives no result. Hold rst_n low for about 600 ns after vref is applied, as the powerup bench does, because the comparator's reference filter charges from vref with a time constant of about 120 ns. Codes before that can be many LSB off (34 for 21 in the powerup bench at tt, with reset released 101 ns after vref was applied). |
 | trim[3:0] | in | comparator offset trim, offset binary; 1000 is the default |
 | test | in | test mode |
 | tcode[5:0] | in | trial code T, 1 to 63; the array is held at the pattern whose threshold is T LSB (0 acts as 32) |
@@ -45,7 +45,7 @@ Every row of the specification and of the project, from the sign-off run. The ma
 | conversion_tt: worst code error over twelve conversions | 1 LSB | 0 | | | transistors |
 | conversion: the same at every corner | 1 LSB | 0 | 0 | 0 | transistors |
 | power: vdda and vref while converting | 1.1 mW | 0.911 | (0.664) | (1.246) | transistors |
-| offset_trimmed: worst of 10 mismatch samples | 3 mV | 1.55 | 1.85 | 1.55 | schematic, trim search in test mode |
+| offset_trimmed: worst of 10 mismatch samples, each trimmed at that corner | 3 mV | 1.55 | 1.85 | 1.55 | schematic, trim search in test mode |
 | offset_untrimmed (stretch): worst of the same samples | none | 12.45 | 15.95 | 10.45 | schematic |
 | decision: 2 mV after a full-scale decision of the opposite sign | 2.3 ns | | 0.382 | | schematic |
 | preamp_noise: input-referred, poly resistors counted | 1.5 mV rms | 0.394 | 0.299 | 0.496 | schematic, .noise estimate |
@@ -75,7 +75,7 @@ Every row of the specification and of the project, from the sign-off run. The ma
 | close_after_open (project row) | at least 0.2 ns | 0.68 | 0.94 | 0.56 | extracted dac_core |
 | device_stress (project row): vdd less the largest voltage across a device on boost | at least 0 V | -0.0065 (unmet) | -0.0078 (unmet) | -0.0074 (unmet) | extracted dac_core |
 | switch_residue (project row) | 7 mV | 0.22 | 1.20 | 0.47 | extracted dac_core |
-| switch_forward_bias (project row) | 0.3 V | 0.282 | 0.274 | 0.286 | extracted dac_core |
+| switch_forward_bias (project row): switched-body junctions | 0.3 V | 0.282 | 0.274 | 0.286 | extracted dac_core |
 | switch_leakage (project row), up to 1.35 V across | 200 nA | 0.13 | 0.002 | 13.7 | switch schematic |
 
 Figures in parentheses are printed at a corner where the row does not apply. The logic and flow rows are corner-free, and the flow times its own slow and fast Liberty corners in one run. The dac_core configuration passes DRC in KLayout and Magic and LVS, and gives msb_settle 1.312 ns on the extracted core at ss_cold and an area of 28 691 um2.
@@ -161,7 +161,7 @@ A MIM capacitor on a late logic-level copy of the gate stands in for a dummy and
 | hold feedthrough, worst direction (mV/V) | 2.81 | 3.44 | 3.23 |
 | device_stress margin (V) | -0.0065 | -0.0078 | -0.0074 |
 | residue at the opening after a full-range step (mV) | 0.22 | 1.20 | 0.47 |
-| junction forward bias, largest (V) | 0.282 | 0.274 | 0.286 |
+| junction forward bias of the switched bodies, largest (V) | 0.282 | 0.274 | 0.286 |
 | leakage with up to 1.35 V across, switch schematic (nA) | 0.13 | 0.002 | 13.7 |
 | top-plate capacitance of the open switch, switch schematic (fF) | 26.3 | 29.6 | 23.1 |
 | gate below vin + 0.45 V after F0, 0.45 V input (ns) | 0.43 | 0.65 | 0.32 |
@@ -195,7 +195,7 @@ The preamplifier is an nfet_01v8_lvt pair with cascodes and triode pfet loads, c
 | strobe delay (ns) | | 1.478 | |
 | input-referred noise, poly resistors counted (mV rms) | 0.394 | 0.299 | 0.496 |
 | of which poly resistors (mV rms) | 0.032 | 0.026 | 0.038 |
-| trimmed offset, worst of 10 samples (mV) | 1.55 | 1.85 | 1.55 |
+| trimmed offset, worst of 10 samples, each trimmed at that corner (mV) | 1.55 | 1.85 | 1.55 |
 | untrimmed offset at 1000, worst of 10 samples (mV) | 12.45 | 15.95 | 10.45 |
 | trim step 0111 less 1000, sample 1 (mV) | 3.05 | 3.70 | 3.10 |
 | offsets at 0000 and 1111, sample 1 (mV) | 27.3, -21.0 | 26.6, -24.0 | 28.8, -18.4 |
@@ -227,4 +227,5 @@ The logic bench runs the controller inside the model with ideal parameters. It c
 - device_stress misses by 6.5 to 7.8 mV. The bootstrap capacitor holds exactly vdda in hold, and edges push a few mV past it.
 - The co-simulation gives every controller output the delay and edges of cm and cn. samp, sen and the arm flags carry other loads, and their routed delays are covered only by the flow's half-period checks.
 - The crossed corners have not been rerun for the bootstrapped switch.
-- In reset, while vdda ramps up, the floating top plate can go about 0.28 V below vss (powerup bench at tt), just under the 0.3 V forward-bias budget.
+- Outside the switched bodies, junctions of the switch are forward biased past the 0.3 V budget at ff_hot. These are the bootstrap charge PMOS's vdda diffusion into its cap_top well, while cap_top sits below vdda, and the inner nodes of the kick and ground gates' NMOS stacks (kick_n1 and ground_n2), which are pushed below vss when both devices of their stack are off. The kick stack's NMOS between kick and kick_n1 then sees more than vdda from drain to source. device_stress does not count these devices, because none has a terminal on boost.
+- In reset, with vref switched on as vdda starts its ramp, the floating top plate goes about 0.28 V below vss (powerup bench at tt). With vref already present before vdda ramps it goes further below vss, past the 0.3 V forward-bias budget, and stays there until the first closing edge. Codes after release are right. With vref ramping up together with vdda the plate stays above vss.
